@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+# Load-step undershoot and settling
+
+import sys
+
+import numpy as np
+
+import waveform
+from waveform import MeasureError
+
+NAME = "loadstep"
+BEFORE = 2e-6
+BAND = 0.01
+MIN_STEP = 0.2
+
+
+def check_step(time, load, step, end):
+    """Require a rise in the load current after step against its mean before it."""
+    before = waveform.integral(time, load, step - BEFORE, step) / BEFORE
+    after = waveform.integral(time, load, step, end) / (end - step)
+    rise = after - before
+    waveform.log(NAME, f"load {before * 1e3:.2f} mA before the step, {after * 1e3:.2f} mA mean after it")
+    if rise <= MIN_STEP * max(abs(before), abs(after)) or rise <= 1e-6:
+        raise MeasureError(f"no load step is seen in iload at {step:g} s")
+
+
+def settle_time(time, vout, step, end, level):
+    """Time after step from which vout stays within BAND of level up to end, or None."""
+    span_time, span_vout = waveform.span(time, vout, step, end)
+    error = np.abs(span_vout - level) - BAND * abs(level)
+    if error[-1] > 0.0:
+        return None
+    outside = np.nonzero(error > 0.0)[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    fraction = error[k] / (error[k] - error[k + 1])
+    return span_time[k] + fraction * (span_time[k + 1] - span_time[k]) - step
+
+
+def measure(columns, step, end):
+    """Undershoot and settling figures; settling is None when vout ends outside the band."""
+    time, vout = columns["time"], columns["vout"]
+    end = time[-1] if end is None else end
+    waveform.check_window(time, step - BEFORE, end)
+    if end <= step:
+        raise MeasureError(f"the end {end:g} s is not after the step at {step:g} s")
+    check_step(time, columns["iload"], step, end)
+
+    level = waveform.integral(time, vout, step - BEFORE, step) / BEFORE
+    _, after = waveform.span(time, vout, step, end)
+    figures = {"undershoot_mv": (level - float(np.min(after))) * 1e3}
+    settle = settle_time(time, vout, step, end, level)
+    if settle is not None:
+        figures["settle_us"] = settle * 1e6
+    waveform.log(NAME, f"vout {level:.4f} V before the step, lowest {np.min(after):.4f} V after it")
+    return figures
+
+
+def main(argv):
+    parser = waveform.parser(NAME, "Undershoot and 1 % settling time after a load step.")
+    parser.add_argument("--file", help="wrdata file, relative to SIGNOFF_DIR (default loadstep.txt)")
+    parser.add_argument("--step", type=float, required=True, help="start of the load step in seconds")
+    parser.add_argument("--end", type=float, help="end of the evaluation in seconds (default the end of the data)")
+    options = parser.parse_args(argv)
+
+    path = waveform.data_path("loadstep.txt", options.file)
+    waveform.log(NAME, f"reading {path}")
+    columns = waveform.load(path, ["vout", "iload"])
+    figures = measure(columns, options.step, options.end)
+    waveform.print_figures(figures)
+    if "settle_us" not in figures:
+        raise MeasureError("vout is outside 1 % of its level before the step at the end of the run")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(waveform.run(NAME, main))

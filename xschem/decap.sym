@@ -1,0 +1,21 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -20 120 -20 {}
+L 4 -120 40 120 40 {}
+L 4 -120 -20 -120 40 {}
+L 4 120 -20 120 40 {}
+L 4 120 0 140 0 {}
+T {VIN} 115 -6 0 1 0.2 0.2 {}
+L 4 120 20 140 20 {}
+T {GND} 115 14 0 1 0.2 0.2 {}
+B 5 137.5 -2.5 142.5 2.5 {name=VIN dir=inout}
+B 5 137.5 17.5 142.5 22.5 {name=GND dir=inout}
+T {@symname} -60 45 0 0 0.3 0.3 {}
+T {@name} -60 -40 0 0 0.2 0.2 {}
