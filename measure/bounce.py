@@ -18,6 +18,10 @@ def ground_bounce(columns, start, label):
     if edges.size < 2:
         raise MeasureError(f"{label}: no whole CLK cycle after {start:g} s")
 
+    missing = waveform.missing_edges(edges, start, time[-1])
+    if missing:
+        raise MeasureError(f"{label}: {missing} CLK edge(s) missing after {start:g} s")
+
     # check that both stages switch on every cycle
     events = waveform.all_switch_events(columns)
     for n in range(edges.size - 1):
@@ -25,7 +29,7 @@ def ground_bounce(columns, start, label):
             if not ((turn_on >= edges[n]) & (turn_on < edges[n + 1])).any():
                 raise MeasureError(f"{label}: {side}{k} does not turn on in the cycle at {edges[n]:g} s")
 
-    bounce = waveform.peak_to_peak(time, columns["gnd"], edges[0], edges[-1])
+    bounce = waveform.peak_to_peak(time, columns["vss"], edges[0], edges[-1])
     waveform.log(NAME, f"{label}: {edges.size - 1} cycles from {edges[0]:g} s, "
                        f"ground {bounce * 1e3:.2f} mV peak to peak")
     return bounce

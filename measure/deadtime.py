@@ -121,7 +121,7 @@ def measure(columns, start):
         if not covered:
             raise MeasureError(f"no {label} bounce window lies inside the data")
         dead_times[dead_name] = worst[0] * 1e9
-        bounces[bounce_name] = max(waveform.peak_to_peak(time, columns["gnd"], low, high)
+        bounces[bounce_name] = max(waveform.peak_to_peak(time, columns["vss"], low, high)
                                    for _, low, high, _ in covered) * 1e3
 
     figures["min_ns"] = min(dead_times.values())

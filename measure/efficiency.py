@@ -31,23 +31,22 @@ def stored_energy(columns, capacitance, inductance, instant):
 
 
 def measure(columns, start, target, capacitance, inductance):
-    """Figures over whole cycles; raises when the output drifts, after logging the drift."""
     time = columns["time"]
     first, last, cycles = cycle_window(columns, start)
     length = last - first
     waveform.log(NAME, f"{cycles} cycles from {first:g} s to {last:g} s")
 
-    # settling and controller current
+    # check settling and read the controller current
     vout_first = waveform.value_at(time, columns["vout"], first)
     vout_last = waveform.value_at(time, columns["vout"], last)
     drift_ma = capacitance["vout"] * (vout_last - vout_first) / length * 1e3
     iq_ua = waveform.integral(time, columns["iavin"], first, last) / length * 1e6
-    figures = {"iq_ua": iq_ua, "drift_ma": drift_ma}
+    waveform.log(NAME, f"output drift {drift_ma:.4f} mA through the output capacitor, AVIN {iq_ua:.2f} uA")
     if abs(drift_ma) > DRIFT_LIMIT_MA:
-        return figures, (f"the output has not settled: it moves by {drift_ma:.3f} mA through the "
-                         f"output capacitor, more than {DRIFT_LIMIT_MA} mA")
+        raise MeasureError(f"the output has not settled: it moves by {drift_ma:.3f} mA through the "
+                           f"output capacitor, more than {DRIFT_LIMIT_MA} mA")
 
-    # energy balance
+    # balance the energy
     energy_out = waveform.integral(time, columns["vout"] * columns["iload"], first, last)
     energy_in = waveform.integral(time, columns["vcin"] * columns["ibat"], first, last)
     stored = (stored_energy(columns, capacitance, inductance, last)
@@ -57,11 +56,16 @@ def measure(columns, start, target, capacitance, inductance):
                        f"output {energy_out * 1e9:.3f} nJ")
     if delivered <= 0.0:
         raise MeasureError("the battery delivers no energy over the window")
+    if energy_out <= 0.0:
+        raise MeasureError("the load draws no energy over the window")
 
     mean_vout = waveform.integral(time, columns["vout"], first, last) / length
-    figures["vout_err_pct"] = 100.0 * (mean_vout - target) / target
-    figures["eff_pct"] = 100.0 * energy_out / delivered
-    return figures, None
+    return {
+        "vout_err_pct": 100.0 * (mean_vout - target) / target,
+        "eff_pct": 100.0 * energy_out / delivered,
+        "iq_ua": iq_ua,
+        "drift_ma": drift_ma,
+    }
 
 
 def main(argv):
@@ -81,10 +85,7 @@ def main(argv):
     waveform.log(NAME, f"reading {path}")
     columns = waveform.load(path, VECTORS)
     capacitance = {"vcin": options.cin, "vdecap": options.cdecap, "vout": options.cout}
-    figures, failure = measure(columns, options.start, options.target, capacitance, options.inductance)
-    waveform.print_figures(figures)
-    if failure:
-        raise MeasureError(failure)
+    waveform.print_figures(measure(columns, options.start, options.target, capacitance, options.inductance))
     return 0
 
 

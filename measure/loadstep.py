@@ -12,6 +12,7 @@ NAME = "loadstep"
 BEFORE = 2e-6
 BAND = 0.01
 MIN_STEP = 0.2
+DRIFT_LIMIT_MA = 0.5
 
 
 def check_step(time, load, step, end):
@@ -38,8 +39,7 @@ def settle_time(time, vout, step, end, level):
     return span_time[k] + fraction * (span_time[k + 1] - span_time[k]) - step
 
 
-def measure(columns, step, end):
-    """Undershoot and settling figures; settling is None when vout ends outside the band."""
+def measure(columns, step, end, output_capacitance):
     time, vout = columns["time"], columns["vout"]
     end = time[-1] if end is None else end
     waveform.check_window(time, step - BEFORE, end)
@@ -47,14 +47,24 @@ def measure(columns, step, end):
         raise MeasureError(f"the end {end:g} s is not after the step at {step:g} s")
     check_step(time, columns["iload"], step, end)
 
+    # require a settled output before the step
+    # Compare the means of the two halves of the lead-in rather than its end points, because a
+    # point can land on a switching edge of the output ripple. Each half is whole 2 MHz periods.
+    middle = step - 0.5 * BEFORE
+    early = waveform.integral(time, vout, step - BEFORE, middle)
+    late = waveform.integral(time, vout, middle, step)
+    drift_ma = output_capacitance * (late - early) / (0.5 * BEFORE) ** 2 * 1e3
+    if abs(drift_ma) > DRIFT_LIMIT_MA:
+        raise MeasureError(f"the output has not settled before the step: it moves by {drift_ma:.3f} mA "
+                           f"through the output capacitor, more than {DRIFT_LIMIT_MA} mA")
+
     level = waveform.integral(time, vout, step - BEFORE, step) / BEFORE
     _, after = waveform.span(time, vout, step, end)
-    figures = {"undershoot_mv": (level - float(np.min(after))) * 1e3}
-    settle = settle_time(time, vout, step, end, level)
-    if settle is not None:
-        figures["settle_us"] = settle * 1e6
     waveform.log(NAME, f"vout {level:.4f} V before the step, lowest {np.min(after):.4f} V after it")
-    return figures
+    settle = settle_time(time, vout, step, end, level)
+    if settle is None:
+        raise MeasureError("vout is outside 1 % of its level before the step at the end of the run")
+    return {"undershoot_mv": (level - float(np.min(after))) * 1e3, "settle_us": settle * 1e6}
 
 
 def main(argv):
@@ -62,15 +72,13 @@ def main(argv):
     parser.add_argument("--file", help="wrdata file, relative to SIGNOFF_DIR (default loadstep.txt)")
     parser.add_argument("--step", type=float, required=True, help="start of the load step in seconds")
     parser.add_argument("--end", type=float, help="end of the evaluation in seconds (default the end of the data)")
+    parser.add_argument("--cout", type=float, default=20e-6, help="output capacitor in farads, for the settling check")
     options = parser.parse_args(argv)
 
     path = waveform.data_path("loadstep.txt", options.file)
     waveform.log(NAME, f"reading {path}")
     columns = waveform.load(path, ["vout", "iload"])
-    figures = measure(columns, options.step, options.end)
-    waveform.print_figures(figures)
-    if "settle_us" not in figures:
-        raise MeasureError("vout is outside 1 % of its level before the step at the end of the run")
+    waveform.print_figures(measure(columns, options.step, options.end, options.cout))
     return 0
 
 

@@ -10,6 +10,8 @@ from waveform import MeasureError
 
 NAME = "loopgain"
 SMALL_ANGLE = 1e-3
+DRIFT_LIMIT_MA = 0.5
+MIN_INJECTION = 1e-6
 
 
 def tone(time, values, frequency, start, end):
@@ -35,43 +37,65 @@ def tone(time, values, frequency, start, end):
     return complex(np.sum(pieces)) * 2.0 / (end - start)
 
 
-def crossing(frequencies, gains):
-    """Interpolated crossover and phase margin where |T| first falls through 1."""
+def crossings(frequencies, gains):
+    """Interpolated frequency and phase margin at every place where |T| passes through 1."""
     magnitude = np.log(np.abs(gains))
     phase = np.unwrap(np.angle(gains))
     position = np.log(frequencies)
+    found = []
     for k in range(len(frequencies) - 1):
-        if magnitude[k] >= 0.0 > magnitude[k + 1]:
-            fraction = magnitude[k] / (magnitude[k] - magnitude[k + 1])
-            frequency = np.exp(position[k] + fraction * (position[k + 1] - position[k]))
-            angle = np.degrees(phase[k] + fraction * (phase[k + 1] - phase[k]))
+        if (magnitude[k] >= 0.0) == (magnitude[k + 1] >= 0.0):
+            continue
+        fraction = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+        frequency = np.exp(position[k] + fraction * (position[k + 1] - position[k]))
+        angle = np.degrees(phase[k] + fraction * (phase[k + 1] - phase[k]))
 
-            # wrap the margin into (-180, 180] so that a phase past -180 reads negative
-            margin = 180.0 + angle
-            margin = 180.0 - (180.0 - margin) % 360.0
-            return frequency, margin
-    raise MeasureError("no pair of adjacent tones brackets 0 dB of loop gain")
+        # wrap the margin into (-180, 180] so that a phase past -180 reads negative
+        margin = 180.0 + angle
+        margin = 180.0 - (180.0 - margin) % 360.0
+        found.append((frequency, margin))
+    if not found:
+        raise MeasureError("no pair of adjacent tones brackets 0 dB of loop gain")
+    return found
 
 
-def measure(columns, start, period, cycles, frequencies):
+def measure(columns, start, period, cycles, frequencies, output_capacitance):
     time = columns["time"]
     end = start + cycles * period
     waveform.check_window(time, start, end)
     frequencies = np.sort(np.asarray(frequencies, dtype=float))
+    for frequency in frequencies:
+        turns = frequency * (end - start)
+        if abs(turns - round(turns)) > 1e-3:
+            raise MeasureError(f"the tone at {frequency:g} Hz does not fit whole periods into the window")
+
+    # require a settled output
+    # Take the end points, which every tone and the switching ripple share, because a mean over
+    # part of the window would pick up the tones.
+    drift_ma = output_capacitance * (waveform.value_at(time, columns["vout"], end)
+                                     - waveform.value_at(time, columns["vout"], start)) / (end - start) * 1e3
+    if abs(drift_ma) > DRIFT_LIMIT_MA:
+        raise MeasureError(f"the output has not settled: it moves by {drift_ma:.3f} mA through the "
+                           f"output capacitor, more than {DRIFT_LIMIT_MA} mA")
 
     # transform both sides of the injection at every tone
+    # T = -V(vout)/V(vsense), which holds for either polarity of the injection source.
     gains = []
     for frequency in frequencies:
         output = tone(time, columns["vout"], frequency, start, end)
         sense = tone(time, columns["vsense"], frequency, start, end)
-        if not np.isfinite(sense) or abs(sense) == 0.0:
-            raise MeasureError(f"vsense carries no tone at {frequency:g} Hz")
+        if not abs(sense - output) > MIN_INJECTION:
+            raise MeasureError(f"no tone is injected between vout and vsense at {frequency:g} Hz")
         gain = -output / sense
         gains.append(gain)
         waveform.log(NAME, f"{frequency / 1e3:8.1f} kHz  |T| {abs(gain):9.4f}  "
                            f"phase {np.degrees(np.angle(gain)):8.2f} deg")
 
-    frequency, margin = crossing(frequencies, np.array(gains))
+    # keep the smallest margin over every crossover
+    found = crossings(frequencies, np.array(gains))
+    for frequency, margin in found:
+        waveform.log(NAME, f"|T| = 1 at {frequency / 1e3:.1f} kHz, phase margin {margin:.2f} deg")
+    frequency, margin = min(found, key=lambda item: item[1])
     return {"pm_deg": margin, "fc_khz": frequency / 1e3}
 
 
@@ -92,6 +116,7 @@ def main(argv):
     parser.add_argument("--period", type=float, default=500e-9, help="switching period in seconds")
     parser.add_argument("--cycles", type=int, default=50, help="window length in switching periods")
     parser.add_argument("--tones", default="40e3,120e3,200e3,360e3,520e3", help="injected frequencies in Hz")
+    parser.add_argument("--cout", type=float, default=20e-6, help="output capacitor in farads, for the settling check")
     options = parser.parse_args(argv)
     frequencies = tone_list(options.tones)
     if options.period <= 0.0 or options.cycles < 1:
@@ -100,7 +125,8 @@ def main(argv):
     path = waveform.data_path("loop.txt", options.file)
     waveform.log(NAME, f"reading {path}")
     columns = waveform.load(path, ["vout", "vsense"])
-    waveform.print_figures(measure(columns, options.start, options.period, options.cycles, frequencies))
+    waveform.print_figures(measure(columns, options.start, options.period, options.cycles, frequencies,
+                                   options.cout))
     return 0
 
 

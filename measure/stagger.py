@@ -10,7 +10,6 @@ from waveform import MeasureError
 
 NAME = "stagger"
 MIN_CYCLES = 3
-LONG_PERIOD = 1.5
 
 
 def window_cycles(time, clock, start):
@@ -65,8 +64,6 @@ def measure(columns, start):
     for n in range(periods.size):
         begin, end = edges[n], edges[n + 1]
         reasons = cycle_faults(events, begin, end)
-        if periods[n] > LONG_PERIOD * median:
-            reasons.append("missing CLK edge")
         if reasons:
             faults += 1
             waveform.log(NAME, f"cycle at {begin:g} s: {', '.join(reasons)}")
@@ -74,6 +71,12 @@ def measure(columns, start):
         if turn_on is not None:
             spreads.append(turn_on[-1] - turn_on[0])
     waveform.log(NAME, f"{periods.size} cycles from {edges[0]:g} s, median period {median * 1e9:.2f} ns")
+
+    # count each missing CLK edge, including those after the last edge, as a fault
+    missing = waveform.missing_edges(edges, start, time[-1])
+    if missing:
+        faults += missing
+        waveform.log(NAME, f"{missing} CLK edge(s) missing between {start:g} s and {time[-1]:g} s")
 
     figures = {"stagger_faults": faults}
     if spreads:

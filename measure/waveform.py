@@ -9,6 +9,8 @@ import numpy as np
 
 ON_LEVEL = 0.5
 SEGMENTS = 5
+MIN_CLOCK_SWING = 1.0
+LONG_PERIOD = 1.5
 
 
 class MeasureError(Exception):
@@ -52,7 +54,7 @@ def load(path, required):
             warnings.simplefilter("ignore")
             table = np.loadtxt(path, skiprows=1, ndmin=2, dtype=float, comments=None)
     except ValueError as error:
-        raise MeasureError(f"{path}: unreadable row ({error})") from None
+        raise MeasureError(f"{path}: {bad_line(path, len(names)) or f'unreadable data ({error})'}") from None
     if table.shape[0] < 2:
         raise MeasureError(f"{path}: fewer than two rows of data")
     if table.shape[1] != len(names):
@@ -70,6 +72,24 @@ def load(path, required):
     if columns["time"][-1] <= columns["time"][0]:
         raise MeasureError(f"{path}: time does not advance")
     return columns
+
+
+def bad_line(path, width):
+    """Describe the first data line that does not hold width numbers, or return None."""
+    with open(path, "r", encoding="ascii", errors="replace") as stream:
+        stream.readline()
+        for number, line in enumerate(stream, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width:
+                return f"line {number} has {len(fields)} fields, the first line names {width}"
+            for field in fields:
+                try:
+                    float(field)
+                except ValueError:
+                    return f"line {number} holds {field[:20]!r}, which is not a number"
+    return None
 
 
 def crossings(time, values, level, rising):
@@ -109,14 +129,29 @@ def peak_to_peak(time, values, start, end):
 
 
 def clock_edges(time, clock):
-    """Rising CLK edges at half the CLK high level, which is the largest CLK sample."""
-    high = float(np.max(clock))
-    if high <= 0.0:
-        raise MeasureError("CLK never goes above 0 V")
-    edges = crossings(time, clock, 0.5 * high, rising=True)
+    """Rising CLK edges, taken halfway between its lowest and highest samples."""
+    low, high = float(np.min(clock)), float(np.max(clock))
+
+    # refuse a stuck CLK, whose coupled noise would otherwise pass for edges
+    if high - low < MIN_CLOCK_SWING:
+        raise MeasureError(f"CLK swings by {high - low:.3g} V, less than {MIN_CLOCK_SWING} V")
+    edges = crossings(time, clock, 0.5 * (low + high), rising=True)
     if edges.size == 0:
         raise MeasureError("CLK has no rising edge")
     return edges
+
+
+def missing_edges(edges, begin, end):
+    """CLK edges missing between begin and end, judged against the median period."""
+    period = float(np.median(np.diff(edges)))
+    missing = 0
+    for gap in np.diff(edges):
+        if gap > LONG_PERIOD * period:
+            missing += int(round(gap / period)) - 1
+    for gap in (edges[0] - begin, end - edges[-1]):
+        if gap > LONG_PERIOD * period:
+            missing += int(np.floor(gap / period - 0.5))
+    return missing
 
 
 def check_window(time, start, end=None):
@@ -133,14 +168,14 @@ def gate_names(side):
 
 
 def gate_vectors():
-    return ["vin", "gnd"] + gate_names("hs") + gate_names("ls")
+    return ["vin", "vss"] + gate_names("hs") + gate_names("ls")
 
 
 def drive(columns, side, segment):
     """Gate drive of one power device against its own on-chip rail."""
     if side == "hs":
         return columns["vin"] - columns[f"hs{segment}"]
-    return columns[f"ls{segment}"] - columns["gnd"]
+    return columns[f"ls{segment}"] - columns["vss"]
 
 
 def switch_events(columns, side, segment):
@@ -158,6 +193,9 @@ def all_switch_events(columns):
 
 
 def print_figures(figures):
+    broken = [name for name, value in figures.items() if not np.isfinite(value)]
+    if broken:
+        raise MeasureError(f"{', '.join(broken)} is not a finite number")
     for name, value in figures.items():
         if isinstance(value, (int, np.integer)):
             print(f"{name} = {int(value)}")

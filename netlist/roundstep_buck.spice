@@ -1,32 +1,32 @@
 * roundstep-buck top level
 
 * switching stage: timing core, ten predrivers, five segments, decap
-.subckt power_stage VIN GND LX CMP RST IB
-xtc VIN GND CMP RST IB HS_TAP0 HS_TAP1 HS_TAP2 HS_TAP3 HS_TAP4 LS_TAP0 LS_TAP1 LS_TAP2 LS_TAP3 LS_TAP4 HS_G4 LS_G4 timing_core
-xph0 VIN GND HS_TAP0 HS_PU0 HS_PD0 predriver
-xph1 VIN GND HS_TAP1 HS_PU1 HS_PD1 predriver
-xph2 VIN GND HS_TAP2 HS_PU2 HS_PD2 predriver
-xph3 VIN GND HS_TAP3 HS_PU3 HS_PD3 predriver
-xph4 VIN GND HS_TAP4 HS_PU4 HS_PD4 predriver
-xpl0 VIN GND LS_TAP0 LS_PU0 LS_PD0 predriver
-xpl1 VIN GND LS_TAP1 LS_PU1 LS_PD1 predriver
-xpl2 VIN GND LS_TAP2 LS_PU2 LS_PD2 predriver
-xpl3 VIN GND LS_TAP3 LS_PU3 LS_PD3 predriver
-xpl4 VIN GND LS_TAP4 LS_PU4 LS_PD4 predriver
-xseg0 VIN GND LX HS_PU0 HS_PD0 LS_PU0 LS_PD0 HS_G0 LS_G0 power_segment
-xseg1 VIN GND LX HS_PU1 HS_PD1 LS_PU1 LS_PD1 HS_G1 LS_G1 power_segment
-xseg2 VIN GND LX HS_PU2 HS_PD2 LS_PU2 LS_PD2 HS_G2 LS_G2 power_segment
-xseg3 VIN GND LX HS_PU3 HS_PD3 LS_PU3 LS_PD3 HS_G3 LS_G3 power_segment
-xseg4 VIN GND LX HS_PU4 HS_PD4 LS_PU4 LS_PD4 HS_G4 LS_G4 power_segment
-xdecap VIN GND decap
+.subckt power_stage VIN VSS LX CMP RST IB
+xtc VIN VSS CMP RST IB HS_TAP0 HS_TAP1 HS_TAP2 HS_TAP3 HS_TAP4 LS_TAP0 LS_TAP1 LS_TAP2 LS_TAP3 LS_TAP4 HS_G4 LS_G4 timing_core
+xph0 VIN VSS HS_TAP0 HS_PU0 HS_PD0 predriver
+xph1 VIN VSS HS_TAP1 HS_PU1 HS_PD1 predriver
+xph2 VIN VSS HS_TAP2 HS_PU2 HS_PD2 predriver
+xph3 VIN VSS HS_TAP3 HS_PU3 HS_PD3 predriver
+xph4 VIN VSS HS_TAP4 HS_PU4 HS_PD4 predriver
+xpl0 VIN VSS LS_TAP0 LS_PU0 LS_PD0 predriver
+xpl1 VIN VSS LS_TAP1 LS_PU1 LS_PD1 predriver
+xpl2 VIN VSS LS_TAP2 LS_PU2 LS_PD2 predriver
+xpl3 VIN VSS LS_TAP3 LS_PU3 LS_PD3 predriver
+xpl4 VIN VSS LS_TAP4 LS_PU4 LS_PD4 predriver
+xseg0 VIN VSS LX HS_PU0 HS_PD0 LS_PU0 LS_PD0 HS_G0 LS_G0 power_segment
+xseg1 VIN VSS LX HS_PU1 HS_PD1 LS_PU1 LS_PD1 HS_G1 LS_G1 power_segment
+xseg2 VIN VSS LX HS_PU2 HS_PD2 LS_PU2 LS_PD2 HS_G2 LS_G2 power_segment
+xseg3 VIN VSS LX HS_PU3 HS_PD3 LS_PU3 LS_PD3 HS_G3 LS_G3 power_segment
+xseg4 VIN VSS LX HS_PU4 HS_PD4 LS_PU4 LS_PD4 HS_G4 LS_G4 power_segment
+xdecap VIN VSS decap
 .ends
 
 * controller on AVIN, switching stage on VIN, one ground
-.subckt roundstep_buck VIN AVIN GND LX VSENSE REF CLK RANGE
-xbias AVIN GND IB_EA IB_CMP IB_RAMP IB_DLY bias
-xea AVIN GND REF FB VC IB_EA error_amp
-xcomp AVIN GND VSENSE FB VC RANGE compensator
-xramp AVIN GND CLK RAMP RST IB_RAMP ramp
-xcmp AVIN GND RAMP VC CMP IB_CMP comparator
-xps VIN GND LX CMP RST IB_DLY power_stage
+.subckt roundstep_buck VIN AVIN VSS LX VSENSE REF CLK RANGE
+xbias AVIN VSS IB_EA IB_CMP IB_RAMP IB_DLY bias
+xea AVIN VSS REF FB VC IB_EA error_amp
+xcomp AVIN VSS VSENSE FB VC RANGE compensator
+xramp AVIN VSS CLK RAMP RST IB_RAMP ramp
+xcmp AVIN VSS RAMP VC CMP IB_CMP comparator
+xps VIN VSS LX CMP RST IB_DLY power_stage
 .ends

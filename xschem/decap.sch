@@ -6,7 +6,7 @@ S {}
 E {}
 T {supply decoupling} -40 -260 0 0 0.6 0.6 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=VIN}
-C {iopin.sym} -200 40 0 0 {name=p1 lab=GND}
+C {iopin.sym} -200 40 0 0 {name=p1 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1
 model=cap_mim_m3_1
 W=30
@@ -23,6 +23,6 @@ model=res_high_po
 spiceprefix=X
 mult=64}
 C {lab_pin.sym} 620 -30 2 0 {name=l2 lab=MID}
-C {lab_pin.sym} 620 30 2 0 {name=l3 lab=GND}
-C {lab_pin.sym} 600 0 0 0 {name=l4 lab=GND}
+C {lab_pin.sym} 620 30 2 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 600 0 0 0 {name=l4 lab=VSS}
 T {2.5 ohm damping, loop Q near 1} 560 -110 0 0 0.25 0.25 {}

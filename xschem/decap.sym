@@ -14,8 +14,8 @@ L 4 120 -20 120 40 {}
 L 4 120 0 140 0 {}
 T {VIN} 115 -6 0 1 0.2 0.2 {}
 L 4 120 20 140 20 {}
-T {GND} 115 14 0 1 0.2 0.2 {}
+T {VSS} 115 14 0 1 0.2 0.2 {}
 B 5 137.5 -2.5 142.5 2.5 {name=VIN dir=inout}
-B 5 137.5 17.5 142.5 22.5 {name=GND dir=inout}
+B 5 137.5 17.5 142.5 22.5 {name=VSS dir=inout}
 T {@symname} -60 45 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

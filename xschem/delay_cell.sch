@@ -6,7 +6,7 @@ S {}
 E {}
 T {delay cell} -40 -260 0 0 0.6 0.6 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=VIN}
-C {iopin.sym} -200 40 0 0 {name=p1 lab=GND}
+C {iopin.sym} -200 40 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -200 80 0 0 {name=p2 lab=IN}
 C {opin.sym} -200 120 0 0 {name=p3 lab=OUT}
 C {ipin.sym} -200 160 0 0 {name=p4 lab=PB}
@@ -44,7 +44,7 @@ spiceprefix=X}
 C {lab_pin.sym} 1060 -30 2 0 {name=l8 lab=X}
 C {lab_pin.sym} 1020 0 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} 1060 30 2 0 {name=l10 lab=N2}
-C {lab_pin.sym} 1060 0 2 0 {name=l11 lab=GND}
+C {lab_pin.sym} 1060 0 2 0 {name=l11 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 0 0 0 {name=M4
 L=2
 W=4
@@ -54,8 +54,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 C {lab_pin.sym} 1480 -30 2 0 {name=l12 lab=N2}
 C {lab_pin.sym} 1440 0 0 0 {name=l13 lab=NB}
-C {lab_pin.sym} 1480 30 2 0 {name=l14 lab=GND}
-C {lab_pin.sym} 1480 0 2 0 {name=l15 lab=GND}
+C {lab_pin.sym} 1480 30 2 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 1480 0 2 0 {name=l15 lab=VSS}
 T {starving sink, 4x the bias diode} 1400 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 0 0 0 {name=C1
 model=cap_mim_m3_1
@@ -64,7 +64,7 @@ L=3
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 1880 -30 2 0 {name=l16 lab=X}
-C {lab_pin.sym} 1880 30 2 0 {name=l17 lab=GND}
+C {lab_pin.sym} 1880 30 2 0 {name=l17 lab=VSS}
 T {timing capacitor, 1 ns to half of VIN at 40 uA with the gate load} 1820 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 0 0 0 {name=M5
 L=0.5
@@ -75,8 +75,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 C {lab_pin.sym} 2320 -30 2 0 {name=l18 lab=OUT}
 C {lab_pin.sym} 2280 0 0 0 {name=l19 lab=X}
-C {lab_pin.sym} 2320 30 2 0 {name=l20 lab=GND}
-C {lab_pin.sym} 2320 0 2 0 {name=l21 lab=GND}
+C {lab_pin.sym} 2320 30 2 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 2320 0 2 0 {name=l21 lab=VSS}
 T {restoring inverter} 2240 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 300 0 0 {name=M6
 L=0.5

@@ -6,7 +6,7 @@ S {}
 E {}
 T {power segment} -40 -260 0 0 0.6 0.6 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=VIN}
-C {iopin.sym} -200 40 0 0 {name=p1 lab=GND}
+C {iopin.sym} -200 40 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -200 80 0 0 {name=p2 lab=LX}
 C {ipin.sym} -200 120 0 0 {name=p3 lab=HS_PU}
 C {ipin.sym} -200 160 0 0 {name=p4 lab=HS_PD}
@@ -35,8 +35,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 C {lab_pin.sym} 640 -30 2 0 {name=l4 lab=LX}
 C {lab_pin.sym} 600 0 0 0 {name=l5 lab=LS_GATE}
-C {lab_pin.sym} 640 30 2 0 {name=l6 lab=GND}
-C {lab_pin.sym} 640 0 2 0 {name=l7 lab=GND}
+C {lab_pin.sym} 640 30 2 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 640 0 2 0 {name=l7 lab=VSS}
 T {one fifth of the low side, 2 x 1 mm, 0.2 ohm for the five} 560 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=M3
 L=0.5
@@ -59,8 +59,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 C {lab_pin.sym} 1480 -30 2 0 {name=l12 lab=HS_GATE}
 C {lab_pin.sym} 1440 0 0 0 {name=l13 lab=HS_PD}
-C {lab_pin.sym} 1480 30 2 0 {name=l14 lab=GND}
-C {lab_pin.sym} 1480 0 2 0 {name=l15 lab=GND}
+C {lab_pin.sym} 1480 30 2 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 1480 0 2 0 {name=l15 lab=VSS}
 T {high-side turn-on, strong} 1400 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 0 0 0 {name=M5
 L=0.5
@@ -83,21 +83,21 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 C {lab_pin.sym} 2320 -30 2 0 {name=l20 lab=LS_GATE}
 C {lab_pin.sym} 2280 0 0 0 {name=l21 lab=LS_PD}
-C {lab_pin.sym} 2320 30 2 0 {name=l22 lab=GND}
-C {lab_pin.sym} 2320 0 2 0 {name=l23 lab=GND}
+C {lab_pin.sym} 2320 30 2 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 2320 0 2 0 {name=l23 lab=VSS}
 T {low-side turn-off, weak: about 3 ns from full drive to threshold} 2240 -110 0 0 0.25 0.25 {}
 C {capa.sym} 200 300 0 0 {name=C1
 value=150f}
 C {lab_pin.sym} 200 270 2 0 {name=l24 lab=HS_GATE}
-C {lab_pin.sym} 200 330 2 0 {name=l25 lab=GND}
+C {lab_pin.sym} 200 330 2 0 {name=l25 lab=VSS}
 T {estimated wire load, gate straps over the switch array} 140 190 0 0 0.25 0.25 {}
 C {capa.sym} 620 300 0 0 {name=C2
 value=80f}
 C {lab_pin.sym} 620 270 2 0 {name=l26 lab=LS_GATE}
-C {lab_pin.sym} 620 330 2 0 {name=l27 lab=GND}
+C {lab_pin.sym} 620 330 2 0 {name=l27 lab=VSS}
 T {estimated wire load, gate straps over the switch array} 560 190 0 0 0.25 0.25 {}
 C {capa.sym} 1040 300 0 0 {name=C3
 value=400f}
 C {lab_pin.sym} 1040 270 2 0 {name=l28 lab=LX}
-C {lab_pin.sym} 1040 330 2 0 {name=l29 lab=GND}
+C {lab_pin.sym} 1040 330 2 0 {name=l29 lab=VSS}
 T {estimated wire load, the segment's LX strap to the pad} 980 190 0 0 0.25 0.25 {}

@@ -14,7 +14,7 @@ L 4 120 -20 120 100 {}
 L 4 120 0 140 0 {}
 T {VIN} 115 -6 0 1 0.2 0.2 {}
 L 4 120 20 140 20 {}
-T {GND} 115 14 0 1 0.2 0.2 {}
+T {VSS} 115 14 0 1 0.2 0.2 {}
 L 4 120 40 140 40 {}
 T {LX} 115 34 0 1 0.2 0.2 {}
 L 4 -140 0 -120 0 {}
@@ -30,7 +30,7 @@ T {HS_GATE} 115 54 0 1 0.2 0.2 {}
 L 4 120 80 140 80 {}
 T {LS_GATE} 115 74 0 1 0.2 0.2 {}
 B 5 137.5 -2.5 142.5 2.5 {name=VIN dir=inout}
-B 5 137.5 17.5 142.5 22.5 {name=GND dir=inout}
+B 5 137.5 17.5 142.5 22.5 {name=VSS dir=inout}
 B 5 137.5 37.5 142.5 42.5 {name=LX dir=inout}
 B 5 -142.5 -2.5 -137.5 2.5 {name=HS_PU dir=in}
 B 5 -142.5 17.5 -137.5 22.5 {name=HS_PD dir=in}

@@ -1,0 +1,37 @@
+# roundstep-buck build and checks
+
+CELLS := bias error_amp compensator ramp comparator delay_cell timing_core predriver power_segment decap
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --preinit 'set top_is_subckt 1' --tcl 'set undo_type memory'
+CONFIG := signoff/roundstep_buck.toml
+
+.PHONY: all netlists sim test check clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# netlist one schematic; xschem can exit 0 without a netlist, so test for the file
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlist $*"
+	@rm -f $@
+	@$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
+	@test -s $@ || (echo "no netlist for $*"; cat build/xschem/$*.log; exit 1)
+	@! grep -q "IS MISSING" $@ || (echo "missing symbol in $*"; exit 1)
+
+build/xschem/timing_core.spice: xschem/delay_cell.sch xschem/delay_cell.sym
+
+sim: netlists
+	signoff sim $(CONFIG) steady_1v8 --corner tt --samples 0
+
+test:
+	python3 -m pytest -q tests
+
+check: netlists test
+	signoff run $(CONFIG)
+	@echo "pending rows:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

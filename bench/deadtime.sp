@@ -1,0 +1,82 @@
+* deadtime: switching stage with bias, package, decap and inductor
+
+.include ../netlist/roundstep_buck.spice
+
+* battery, input capacitor and bond wires
+vbat bat 0 {vdd}
+rbat bat pin_vin 0.1
+rcin pin_vin cin_esr 5m
+lcin cin_esr cin_esl 0.5n
+ccin cin_esl 0 10u
+lvin pin_vin vin_w 1n
+rvin vin_w vin 0.63m
+lavin pin_vin avin_w 1n
+ravin avin_w avin 0.63m
+lgnd vss gnd_w 1n
+rgnd gnd_w 0 0.63m
+
+* bias block, as in the product
+xbias avin vss ib_ea ib_cmp ib_ramp ib_dly bias
+vea avin ib_ea 0
+vcmp avin ib_cmp 0
+vramp avin ib_ramp 0
+
+* switching stage
+xps vin vss lx cmp rst ib_dly power_stage
+
+* inductor, output capacitor and load
+l1 lx lx_r 1u ic={il0}
+rl lx_r vout 0.419
+rco vout co_esr 5m
+lco co_esr co_esl 0.5n
+cout co_esl 0 20u
+iload vout 0 0.1
+
+* reset and comparator drive: normal cycles, then pulses of 0, 3 and 10 ns
+* Each short pulse is followed by a full cycle so that the inductor current recovers.
+.param period=500n ton={500n*1.85/vdd} tmax=470n
+.param il0={0.1 - 0.5*1.8*(1-1.85/vdd)*500n/1u}
+vrst rst_s 0 pulse(0 {vdd} 0 1n 1n 29n {period})
+rrst rst_s rst 50
+vcmp_s cmp_s 0 pwl(0 {vdd} 15n {vdd} 16n 0
++ {30n+ton} 0 {31n+ton} {vdd} {period+15n} {vdd} {period+16n} 0
++ {period+30n+ton} 0 {period+31n+ton} {vdd} {2*period+15n} {vdd} {2*period+16n} 0
++ {2*period+29n} 0 {2*period+30n} {vdd} {3*period+15n} {vdd} {3*period+16n} 0
++ {3*period+30n+tmax} 0 {3*period+31n+tmax} {vdd} {4*period+15n} {vdd} {4*period+16n} 0
++ {4*period+32n} 0 {4*period+33n} {vdd} {5*period+15n} {vdd} {5*period+16n} 0
++ {5*period+30n+tmax} 0 {5*period+31n+tmax} {vdd} {6*period+15n} {vdd} {6*period+16n} 0
++ {6*period+39n} 0 {6*period+40n} {vdd} {7*period+15n} {vdd} {7*period+16n} 0
++ {7*period+30n+ton} 0 {7*period+31n+ton} {vdd})
+rcmp cmp_s cmp 50
+
+* steady start: supplies charged, low side on, lines idle
+.ic v(bat)={vdd} v(pin_vin)={vdd} v(cin_esr)={vdd} v(cin_esl)={vdd} v(vin)={vdd} v(avin)={vdd}
++ v(vout)=1.8 v(co_esr)=1.8 v(co_esl)=1.8 v(lx)=0
++ v(xps.hs_g0)={vdd} v(xps.hs_g1)={vdd} v(xps.hs_g2)={vdd} v(xps.hs_g3)={vdd} v(xps.hs_g4)={vdd}
++ v(xps.ls_g0)={vdd} v(xps.ls_g1)={vdd} v(xps.ls_g2)={vdd} v(xps.ls_g3)={vdd} v(xps.ls_g4)={vdd}
++ v(xps.xtc.qb)={vdd} v(xps.xtc.reqb)={vdd} v(xps.xtc.hs_onb)={vdd} v(xps.xtc.ls_on)={vdd}
++ v(xps.xtc.hs4_off)={vdd} v(xps.xtc.hs_okb)=0 v(xps.xtc.ls_okb)={vdd}
+
+.options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-15
+.control
+set wr_singlescale
+set wr_vecnames
+tran 100p 4u 0 1n uic
+let vin = v(vin)
+let gnd = v(vss)
+let hs0 = v(xps.hs_g0)
+let hs1 = v(xps.hs_g1)
+let hs2 = v(xps.hs_g2)
+let hs3 = v(xps.hs_g3)
+let hs4 = v(xps.hs_g4)
+let ls0 = v(xps.ls_g0)
+let ls1 = v(xps.ls_g1)
+let ls2 = v(xps.ls_g2)
+let ls3 = v(xps.ls_g3)
+let ls4 = v(xps.ls_g4)
+let lxv = v(lx)
+let ilv = i(l1)
+wrdata deadtime.txt vin gnd hs0 hs1 hs2 hs3 hs4 ls0 ls1 ls2 ls3 ls4 lxv ilv
+rusage cputime
+.endc
+.end

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -20 120 -20 {}
+L 4 -120 100 120 100 {}
+L 4 -120 -20 -120 100 {}
+L 4 120 -20 120 100 {}
+L 4 -140 0 -120 0 {}
+T {AVIN} -115 -6 0 0 0.2 0.2 {}
+L 4 120 0 140 0 {}
+T {VSS} 115 -6 0 1 0.2 0.2 {}
+L 4 120 20 140 20 {}
+T {IB_EA} 115 14 0 1 0.2 0.2 {}
+L 4 120 40 140 40 {}
+T {IB_CMP} 115 34 0 1 0.2 0.2 {}
+L 4 120 60 140 60 {}
+T {IB_RAMP} 115 54 0 1 0.2 0.2 {}
+L 4 120 80 140 80 {}
+T {IB_DLY} 115 74 0 1 0.2 0.2 {}
+B 5 -142.5 -2.5 -137.5 2.5 {name=AVIN dir=in}
+B 5 137.5 -2.5 142.5 2.5 {name=VSS dir=inout}
+B 5 137.5 17.5 142.5 22.5 {name=IB_EA dir=out}
+B 5 137.5 37.5 142.5 42.5 {name=IB_CMP dir=out}
+B 5 137.5 57.5 142.5 62.5 {name=IB_RAMP dir=out}
+B 5 137.5 77.5 142.5 82.5 {name=IB_DLY dir=out}
+T {@symname} -60 105 0 0 0.3 0.3 {}
+T {@name} -60 -40 0 0 0.2 0.2 {}
