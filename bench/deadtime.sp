@@ -63,7 +63,7 @@ set wr_singlescale
 set wr_vecnames
 tran 100p 4u 0 1n uic
 let vin = v(vin)
-let gnd = v(vss)
+let vss = v(vss)
 let hs0 = v(xps.hs_g0)
 let hs1 = v(xps.hs_g1)
 let hs2 = v(xps.hs_g2)
@@ -76,7 +76,7 @@ let ls3 = v(xps.ls_g3)
 let ls4 = v(xps.ls_g4)
 let lxv = v(lx)
 let ilv = i(l1)
-wrdata deadtime.txt vin gnd hs0 hs1 hs2 hs3 hs4 ls0 ls1 ls2 ls3 ls4 lxv ilv
+wrdata deadtime.txt vin vss hs0 hs1 hs2 hs3 hs4 ls0 ls1 ls2 ls3 ls4 lxv ilv
 rusage cputime
 .endc
 .end

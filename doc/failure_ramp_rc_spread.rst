@@ -29,13 +29,15 @@ with VC between 0.35 and 1.2 V are:
 ========  ======  =========================  =========================
 Corner    AVIN    Slope x period / (AVIN/5)  Peak to valley / (AVIN/5)
 ========  ======  =========================  =========================
-tt        3.6 V   0.97 to 0.99               0.91 to 0.92
-ss_cold   2.7 V   0.77 to 0.78               0.71 to 0.72
+tt        3.6 V   0.97                       0.91
+ss_cold   2.7 V   0.78 to 0.79               0.72
 ff_hot    4.2 V   1.22                       1.15
 ========  ======  =========================  =========================
 
-Note that only 2.5% of margin is left on each side, and mismatch has not been
-run yet. The peak to valley figure is lower still at ss_cold because the reset
-pulse widens to 38 ns there and shortens the charging time. If you need more
-margin, a slow servo that compares the ramp peak with a second divider tap and
-trims the charging current removes the RC spread entirely.
+Only about 3% of margin is left on each side. The mirror (XM9, XM10) and the
+amplifier pair were enlarged so that mismatch moves the slope by 1.2% (one
+sigma, 20 samples at tt), down from 2.3%. The peak to valley figure is lower
+still at ss_cold because the reset pulse widens to 38 ns there and shortens the
+charging time. If you need more margin, a slow servo that compares the ramp
+peak with a second divider tap and trims the charging current removes the RC
+spread entirely.

@@ -18,13 +18,13 @@ T {IB} -115 14 0 0 0.2 0.2 {}
 L 4 120 0 140 0 {}
 T {AVIN} 115 -6 0 1 0.2 0.2 {}
 L 4 120 20 140 20 {}
-T {GND} 115 14 0 1 0.2 0.2 {}
+T {VSS} 115 14 0 1 0.2 0.2 {}
 L 4 120 40 140 40 {}
 T {RAMP} 115 34 0 1 0.2 0.2 {}
 L 4 120 60 140 60 {}
 T {RST} 115 54 0 1 0.2 0.2 {}
 B 5 137.5 -2.5 142.5 2.5 {name=AVIN dir=inout}
-B 5 137.5 17.5 142.5 22.5 {name=GND dir=inout}
+B 5 137.5 17.5 142.5 22.5 {name=VSS dir=inout}
 B 5 -142.5 -2.5 -137.5 2.5 {name=CLK dir=in}
 B 5 137.5 37.5 142.5 42.5 {name=RAMP dir=out}
 B 5 137.5 57.5 142.5 62.5 {name=RST dir=out}
