@@ -17,6 +17,7 @@ rgnd gnd_w 0 0.63m
 
 * bias block, as in the product
 xbias avin vss ib_ea ib_cmp ib_ramp ib_dly bias
+xdecap_avin avin vss decap
 vea avin ib_ea 0
 vcmp avin ib_cmp 0
 vramp avin ib_ramp 0
@@ -25,35 +26,38 @@ vramp avin ib_ramp 0
 xps vin vss lx cmp rst ib_dly power_stage
 
 * inductor, output capacitor and load
-l1 lx lx_r 1u ic={il0}
-rl lx_r vout 0.419
+l1 lx lx_r 1u
+rl lx_r hold 0.419
+* Only at the operating point: sets the inductor's valley current while the low side is on,
+* then steps to zero in 10 ps, which moves the inductor current by under 20 uA.
+vhold vout hold pwl(0 {1.0 + 0.419*il0} 10p 0)
 rco vout co_esr 5m
 lco co_esr co_esl 0.5n
 cout co_esl 0 20u
-iload vout 0 0.1
+iload vout 0 0.5
 
 * reset and comparator drive: normal cycles, then pulses of 0, 3 and 10 ns
-* Each short pulse is followed by a full cycle so that the inductor current recovers.
-.param period=500n ton={500n*1.85/vdd} tmax=470n
-.param il0={0.1 - 0.5*1.8*(1-1.85/vdd)*500n/1u}
+* Each short pulse is followed by a cycle of twice the normal on-time, which
+* gives back the inductor current that the short cycle lost. The run is at
+* 1.0 V and 0.5 A so that the current stays within -0.3 to +0.8 A.
+.param period=500n vx={1.0 + 0.5*0.45} ton={period*vx/vdd} trec={2*ton}
+.param il0={0.5 - 0.5*(vdd-vx)*(vx/vdd)*period/1u}
 vrst rst_s 0 pulse(0 {vdd} 0 1n 1n 29n {period})
 rrst rst_s rst 50
 vcmp_s cmp_s 0 pwl(0 {vdd} 15n {vdd} 16n 0
 + {30n+ton} 0 {31n+ton} {vdd} {period+15n} {vdd} {period+16n} 0
 + {period+30n+ton} 0 {period+31n+ton} {vdd} {2*period+15n} {vdd} {2*period+16n} 0
 + {2*period+29n} 0 {2*period+30n} {vdd} {3*period+15n} {vdd} {3*period+16n} 0
-+ {3*period+30n+tmax} 0 {3*period+31n+tmax} {vdd} {4*period+15n} {vdd} {4*period+16n} 0
++ {3*period+30n+trec} 0 {3*period+31n+trec} {vdd} {4*period+15n} {vdd} {4*period+16n} 0
 + {4*period+32n} 0 {4*period+33n} {vdd} {5*period+15n} {vdd} {5*period+16n} 0
-+ {5*period+30n+tmax} 0 {5*period+31n+tmax} {vdd} {6*period+15n} {vdd} {6*period+16n} 0
++ {5*period+30n+trec} 0 {5*period+31n+trec} {vdd} {6*period+15n} {vdd} {6*period+16n} 0
 + {6*period+39n} 0 {6*period+40n} {vdd} {7*period+15n} {vdd} {7*period+16n} 0
-+ {7*period+30n+ton} 0 {7*period+31n+ton} {vdd})
++ {7*period+30n+trec} 0 {7*period+31n+trec} {vdd})
 rcmp cmp_s cmp 50
 
-* steady start: supplies charged, low side on, lines idle
-.ic v(bat)={vdd} v(pin_vin)={vdd} v(cin_esr)={vdd} v(cin_esl)={vdd} v(vin)={vdd} v(avin)={vdd}
-+ v(vout)=1.8 v(co_esr)=1.8 v(co_esl)=1.8 v(lx)=0
+* steady start: the operating point is solved with these nodes held, low side on
+.ic v(co_esl)=1.0
 + v(xps.hs_g0)={vdd} v(xps.hs_g1)={vdd} v(xps.hs_g2)={vdd} v(xps.hs_g3)={vdd} v(xps.hs_g4)={vdd}
-+ v(xps.ls_g0)={vdd} v(xps.ls_g1)={vdd} v(xps.ls_g2)={vdd} v(xps.ls_g3)={vdd} v(xps.ls_g4)={vdd}
 + v(xps.xtc.qb)={vdd} v(xps.xtc.reqb)={vdd} v(xps.xtc.hs_onb)={vdd} v(xps.xtc.ls_on)={vdd}
 + v(xps.xtc.hs4_off)={vdd} v(xps.xtc.hs_okb)=0 v(xps.xtc.ls_okb)={vdd}
 
@@ -61,7 +65,7 @@ rcmp cmp_s cmp 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100p 4u 0 1n uic
+tran 100p 4u 0 1n
 let vin = v(vin)
 let vss = v(vss)
 let hs0 = v(xps.hs_g0)

@@ -24,6 +24,8 @@ xdecap VIN VSS decap
 * controller on AVIN, switching stage on VIN, one ground
 .subckt roundstep_buck VIN AVIN VSS LX VSENSE REF CLK RANGE
 xbias AVIN VSS IB_EA IB_CMP IB_RAMP IB_DLY bias
+* AVIN decoupling: damps the AVIN bond wire, which the controller alone leaves ringing at GHz
+xdecap_avin AVIN VSS decap
 xea AVIN VSS REF FB VC IB_EA error_amp
 xcomp AVIN VSS VSENSE FB VC RANGE compensator
 xramp AVIN VSS CLK RAMP RST IB_RAMP ramp

@@ -1,0 +1,21 @@
+* loadstep_1v0: 10 to 100 mA step at 3 us, 1.0 V range
+
+.param vc0={0.3 + (1.0 + 0.01*0.72)/5}
+.param il0={0.01 - 0.25*(vdd-1.0)*1.0/vdd}
+.include environment.spice
+.include start_1v0.spice
+
+xboard vin avin vss lx vout ref clk range board target=1.0 high=0 load_first=0.01 load_second=0.1 step_at=3u
+xdut vin avin vss lx vout ref clk range roundstep_buck
+
+.options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(v.xboard.viload)
+tran 100p 33u 0 1n
+let vout = v(vout)
+let iload = i(v.xboard.viload)
+wrdata loadstep.txt vout iload
+.endc
+.end
