@@ -13,7 +13,13 @@ xdut vin avin vss lx vout ref clk range roundstep_buck
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(v.xboard.viload)
-tran 100p 33u 0 1n
+* First run: the fast loop finds the VC that this corner and sample need; the
+* second run starts from it, so the slow integrator tail is small in the window.
+tran 100p 3u 0 1n
+meas tran vc_found avg v(xdut.vc) from=1.5u to=3u
+alterparam vc0 = $&vc_found
+reset
+tran 100p 23u 0 1n
 let vout = v(vout)
 let iload = i(v.xboard.viload)
 wrdata loadstep.txt vout iload

@@ -20,7 +20,13 @@ vtone5 vsense tone4 sin(0 2m 520k)
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vsense)
-tran 100p 28.05u 0 1n
+* First run: the fast loop finds the VC that this corner and sample need; the
+* second run starts from it, so the slow integrator tail is small in the window.
+tran 100p 3u 0 1n
+meas tran vc_found avg v(xdut.vc) from=1.5u to=3u
+alterparam vc0 = $&vc_found
+reset
+tran 100p 26.05u 0 1n
 let vout = v(vout)
 let vsense = v(vsense)
 wrdata loop.txt vout vsense

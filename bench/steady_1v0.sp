@@ -12,7 +12,13 @@ xdut vin avin vss lx vout ref clk range roundstep_buck
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100p 10u 0 1n
+* First run: the fast loop finds the VC that this corner and sample need; the
+* second run starts from it, so the slow integrator tail is small in the window.
+tran 100p 3u 0 1n
+meas tran vc_found avg v(xdut.vc) from=1.5u to=3u
+alterparam vc0 = $&vc_found
+reset
+tran 100p 8u 0 1n
 .endc
 .include probes.spice
 .control

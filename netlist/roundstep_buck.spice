@@ -13,11 +13,11 @@ xpl1 VIN VSS LS_TAP1 LS_PU1 LS_PD1 predriver
 xpl2 VIN VSS LS_TAP2 LS_PU2 LS_PD2 predriver
 xpl3 VIN VSS LS_TAP3 LS_PU3 LS_PD3 predriver
 xpl4 VIN VSS LS_TAP4 LS_PU4 LS_PD4 predriver
-xseg0 VIN VSS LX HS_PU0 HS_PD0 LS_PU0 LS_PD0 HS_G0 LS_G0 power_segment
-xseg1 VIN VSS LX HS_PU1 HS_PD1 LS_PU1 LS_PD1 HS_G1 LS_G1 power_segment
-xseg2 VIN VSS LX HS_PU2 HS_PD2 LS_PU2 LS_PD2 HS_G2 LS_G2 power_segment
-xseg3 VIN VSS LX HS_PU3 HS_PD3 LS_PU3 LS_PD3 HS_G3 LS_G3 power_segment
-xseg4 VIN VSS LX HS_PU4 HS_PD4 LS_PU4 LS_PD4 HS_G4 LS_G4 power_segment
+xseg0 VIN VSS LX HS_PU0 HS_PD0 LS_PU0 LS_PD0 HS_G0 LS_G0 HS_PD0 LS_PU0 power_segment
+xseg1 VIN VSS LX HS_PU1 HS_PD1 LS_PU1 LS_PD1 HS_G1 LS_G1 HS_PD0 LS_PU0 power_segment
+xseg2 VIN VSS LX HS_PU2 HS_PD2 LS_PU2 LS_PD2 HS_G2 LS_G2 HS_PD0 LS_PU0 power_segment
+xseg3 VIN VSS LX HS_PU3 HS_PD3 LS_PU3 LS_PD3 HS_G3 LS_G3 HS_PD0 LS_PU0 power_segment
+xseg4 VIN VSS LX HS_PU4 HS_PD4 LS_PU4 LS_PD4 HS_G4 LS_G4 HS_PD0 LS_PU0 power_segment
 xdecap VIN VSS decap
 .ends
 

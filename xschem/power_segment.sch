@@ -14,6 +14,8 @@ C {ipin.sym} -200 200 0 0 {name=p5 lab=LS_PU}
 C {ipin.sym} -200 240 0 0 {name=p6 lab=LS_PD}
 C {iopin.sym} -200 280 0 0 {name=p7 lab=HS_GATE}
 C {iopin.sym} -200 320 0 0 {name=p8 lab=LS_GATE}
+C {ipin.sym} -200 360 0 0 {name=p9 lab=LS_HOLD}
+C {ipin.sym} -200 400 0 0 {name=p10 lab=HS_HOLD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=M1
 L=0.5
 W=1000
@@ -101,3 +103,27 @@ value=400f}
 C {lab_pin.sym} 1040 270 2 0 {name=l28 lab=LX}
 C {lab_pin.sym} 1040 330 2 0 {name=l29 lab=VSS}
 T {estimated wire load, the segment's LX strap to the pad} 980 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 300 0 0 {name=M7
+L=0.5
+W=40
+nf=4
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1480 270 2 0 {name=l30 lab=LS_GATE}
+C {lab_pin.sym} 1440 300 0 0 {name=l31 lab=LS_HOLD}
+C {lab_pin.sym} 1480 330 2 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 1480 300 2 0 {name=l33 lab=VSS}
+T {low-side hold-off from the first high-side segment's turn-on command: a hard LX edge lifts the gate past 0.5 V through Cgd against the weak turn-off device} 1400 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 300 0 0 {name=M8
+L=0.5
+W=60
+nf=6
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1900 330 2 0 {name=l34 lab=HS_GATE}
+C {lab_pin.sym} 1860 300 0 0 {name=l35 lab=HS_HOLD}
+C {lab_pin.sym} 1900 270 2 0 {name=l36 lab=VIN}
+C {lab_pin.sym} 1900 300 2 0 {name=l37 lab=VIN}
+T {high-side hold-off from the first low-side segment's turn-on command} 1820 190 0 0 0.25 0.25 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 100 120 100 {}
-L 4 -120 -20 -120 100 {}
-L 4 120 -20 120 100 {}
+L 4 -120 120 120 120 {}
+L 4 -120 -20 -120 120 {}
+L 4 120 -20 120 120 {}
 L 4 120 0 140 0 {}
 T {VIN} 115 -6 0 1 0.2 0.2 {}
 L 4 120 20 140 20 {}
@@ -25,6 +25,10 @@ L 4 -140 40 -120 40 {}
 T {LS_PU} -115 34 0 0 0.2 0.2 {}
 L 4 -140 60 -120 60 {}
 T {LS_PD} -115 54 0 0 0.2 0.2 {}
+L 4 -140 80 -120 80 {}
+T {LS_HOLD} -115 74 0 0 0.2 0.2 {}
+L 4 -140 100 -120 100 {}
+T {HS_HOLD} -115 94 0 0 0.2 0.2 {}
 L 4 120 60 140 60 {}
 T {HS_GATE} 115 54 0 1 0.2 0.2 {}
 L 4 120 80 140 80 {}
@@ -38,5 +42,7 @@ B 5 -142.5 37.5 -137.5 42.5 {name=LS_PU dir=in}
 B 5 -142.5 57.5 -137.5 62.5 {name=LS_PD dir=in}
 B 5 137.5 57.5 142.5 62.5 {name=HS_GATE dir=inout}
 B 5 137.5 77.5 142.5 82.5 {name=LS_GATE dir=inout}
-T {@symname} -60 105 0 0 0.3 0.3 {}
+B 5 -142.5 77.5 -137.5 82.5 {name=LS_HOLD dir=in}
+B 5 -142.5 97.5 -137.5 102.5 {name=HS_HOLD dir=in}
+T {@symname} -60 125 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}
