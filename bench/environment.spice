@@ -23,11 +23,12 @@ vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
 rclk clk_s clk 50
 vrange range_s 0 {high*vdd}
 rrange range_s range 1k
-l1 lx lx_r 1u
+l1 lx lx_m 1u
+vil lx_m lx_r 0
 rl lx_r hold 0.419
-* Only at the operating point: sets the inductor's valley current while the low side is on,
-* then steps to zero in 10 ps, which moves the inductor current by under 20 uA.
-vhold vout hold pwl(0 {target + 0.419*(load_first - 0.25*(vdd-target)*target/vdd)} 10p 0)
+* Only at the operating point: sets the inductor current il0 of the deck while the low side
+* is on, then steps to zero in 10 ps, which moves the inductor current by under 20 uA.
+vhold vout hold pwl(0 {target + 0.419*il0} 10p 0)
 rco vout co_esr 5m
 lco co_esr co_c 0.5n
 cout co_c 0 20u

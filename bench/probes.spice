@@ -19,7 +19,7 @@ let iload = i(v.xboard.viload)
 let vcin = v(xboard.cin_c)
 let ibat = i(v.xboard.vibat)
 let vdecap = v(vin) - v(xdut.xps.xdecap.mid)
-let il = i(l.xboard.l1)
+let il = i(v.xboard.vil)
 let iavin = i(v.xboard.viavin)
 let vc = v(xdut.vc)
 .endc

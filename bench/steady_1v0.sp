@@ -2,8 +2,9 @@
 
 .param vc0={0.3 + (1.0 + 0.1*0.72)/5}
 .param il0={0.1 - 0.25*(vdd-1.0)*1.0/vdd}
+.param vout0=1.0
 .include environment.spice
-.include start_1v0.spice
+.include start.spice
 
 xboard vin avin vss lx vout ref clk range board target=1.0 high=0 load_first=0.1 load_second=0.1
 xdut vin avin vss lx vout ref clk range roundstep_buck
@@ -12,11 +13,16 @@ xdut vin avin vss lx vout ref clk range roundstep_buck
 .control
 set wr_singlescale
 set wr_vecnames
-* First run: the fast loop finds the VC that this corner and sample need; the
-* second run starts from it, so the slow integrator tail is small in the window.
-tran 100p 3u 0 1n
-meas tran vc_found avg v(xdut.vc) from=1.5u to=3u
+* First run: the loop finds the state that this corner and sample need; the second
+* run restarts from VC, the output and the inductor current at a CLK edge, so the
+* slow tail of the Type-3 network stays small in the window.
+tran 100p 4u 0 1n
+meas tran vc_found find v(xdut.vc) at=4u
+meas tran vout_found find v(xboard.co_c) at=4u
+meas tran il_found find i(v.xboard.vil) at=4u
 alterparam vc0 = $&vc_found
+alterparam vout0 = $&vout_found
+alterparam il0 = $&il_found
 reset
 tran 100p 8u 0 1n
 .endc

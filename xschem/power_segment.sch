@@ -127,3 +127,11 @@ C {lab_pin.sym} 1860 300 0 0 {name=l35 lab=HS_HOLD}
 C {lab_pin.sym} 1900 270 2 0 {name=l36 lab=VIN}
 C {lab_pin.sym} 1900 300 2 0 {name=l37 lab=VIN}
 T {high-side hold-off from the first low-side segment's turn-on command} 1820 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 300 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 270 2 0 {name=l38 lab=VIN}
+C {lab_pin.sym} 2300 330 2 0 {name=l39 lab=HS_GATE}
+T {1.8 pF gate to VIN: the gate follows VIN bounce at commutation instead of re-crossing 0.5 V of drive} 2240 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 300 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2720 270 2 0 {name=l40 lab=LS_GATE}
+C {lab_pin.sym} 2720 330 2 0 {name=l41 lab=VSS}
+T {1.8 pF gate to VSS: divides the LX step that reaches an off gate through Cgd} 2660 190 0 0 0.25 0.25 {}
