@@ -61,7 +61,7 @@ rcmp cmp_s cmp 50
 + v(xps.xtc.qb)={vdd} v(xps.xtc.reqb)={vdd} v(xps.xtc.hs_onb)={vdd} v(xps.xtc.ls_on)={vdd}
 + v(xps.xtc.hs4_off)={vdd} v(xps.xtc.hs_okb)=0 v(xps.xtc.ls_okb)={vdd}
 
-.options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-15
+.options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,6 +3,7 @@
 .param vc0={0.3 + (1.8 + 0.1*0.72)/5}
 .param il0={0.1 - 0.25*(vdd-1.8)*1.8/vdd}
 .param vout0=1.8
+.param d2_0=0.8
 .include environment.spice
 .include start.spice
 
@@ -20,9 +21,11 @@ tran 100p 4u 0 1n
 meas tran vc_found find v(xdut.vc) at=4u
 meas tran vout_found find v(xboard.co_c) at=4u
 meas tran il_found find i(v.xboard.vil) at=4u
+meas tran d2_found find v(xdut.xea.d2) at=4u
 alterparam vc0 = $&vc_found
 alterparam vout0 = $&vout_found
 alterparam il0 = $&il_found
+alterparam d2_0 = $&d2_found
 reset
 tran 100p 8u 0 1n
 .endc

@@ -41,10 +41,11 @@ Findings of the first review
        has no DC path.
      - Serious
      - Every converter bench starts from an operating point solved with the
-       output capacitor, VC, the ramp and the latches held at their steady
-       values, and with the valley current set in the inductor by a board
-       source that steps to zero in 10 ps. Each figure fails when C dVout/dt
-       exceeds 0.5 mA over its window.
+       output capacitor, VC, the amplifier's first stage, the ramp and the
+       latches held, and with the inductor current set by a board source that
+       steps to zero in 10 ps. A first run of 4 us finds the state at a CLK
+       edge for the corner and sample, and the measured run restarts from it.
+       Each figure fails when C dVout/dt exceeds 0.5 mA over its window.
      - Every converter bench; ``measure/efficiency.py``, ``loadstep.py`` and
        ``loopgain.py`` with their tests.
    * - R4
