@@ -2,6 +2,7 @@
 
 .param vc0={0.3 + (1.8 + 0.1*0.72)/5}
 .param il0={0.1 - 0.25*(vdd-1.8)*1.8/vdd}
+.param vout0=1.8
 .include environment.spice
 
 * reference stage: predrivers 0 to 4 of each side all fed from tap 0

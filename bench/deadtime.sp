@@ -28,9 +28,10 @@ xps vin vss lx cmp rst ib_dly power_stage
 * inductor, output capacitor and load
 l1 lx lx_r 1u
 rl lx_r hold 0.419
-* Only at the operating point: sets the inductor's valley current while the low side is on,
-* then steps to zero in 10 ps, which moves the inductor current by under 20 uA.
-vhold vout hold pwl(0 {1.0 + 0.419*il0} 10p 0)
+* Only at the operating point: sets the inductor's valley current while the low side (about
+* 0.21 ohm with its bond wire) is on, then steps to zero in 10 ps, which moves the inductor
+* current by under 20 uA.
+vhold vout hold pwl(0 {1.0 + 0.63*il0} 10p 0)
 rco vout co_esr 5m
 lco co_esr co_esl 0.5n
 cout co_esl 0 20u

@@ -27,8 +27,9 @@ l1 lx lx_m 1u
 vil lx_m lx_r 0
 rl lx_r hold 0.419
 * Only at the operating point: sets the inductor current il0 of the deck while the low side
-* is on, then steps to zero in 10 ps, which moves the inductor current by under 20 uA.
-vhold vout hold pwl(0 {target + 0.419*il0} 10p 0)
+* (about 0.21 ohm with its bond wire) is on and the output sits at vout0, then steps to zero
+* in 10 ps, which moves the inductor current by under 20 uA.
+vhold vout hold pwl(0 {vout0 + 0.63*il0} 10p 0)
 rco vout co_esr 5m
 lco co_esr co_c 0.5n
 cout co_c 0 20u

@@ -21,7 +21,7 @@ vtone5 vsense tone4 sin(0 2m 520k)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vsense)
+save v(vout) v(vsense) v(xdut.vc) v(xboard.co_c) i(v.xboard.vil) v(xdut.xea.d2)
 * First run: the loop finds the state that this corner and sample need; the second
 * run restarts from VC, the output and the inductor current at a CLK edge, so the
 * slow tail of the Type-3 network stays small in the window.
