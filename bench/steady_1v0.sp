@@ -27,7 +27,7 @@ alterparam vout0 = $&vout_found
 alterparam il0 = $&il_found
 alterparam d2_0 = $&d2_found
 reset
-tran 100p 8u 0 1n
+tran 100p 9u 0 1n
 .endc
 .include probes.spice
 .control
