@@ -20,6 +20,10 @@ The benches solve an operating point with only storage nodes held: the output
 capacitor, VC, the ramp and the latch states. The board puts a voltage source
 in series with the inductor that sets its valley current at the operating
 point while the low side conducts, and steps to zero in 10 ps. A first run of
-4 us then finds the VC and output voltage that the corner and the mismatch
-sample need, and the measured run restarts from them, so the slow tail of the
-Type-3 network stays under the 0.5 mA settling limit in the window.
+1.5 us reads the ramp slope and sets VC for the on-time that the output needs.
+A second run of 4 us then settles the loop, and the measured run restarts from
+its state at a CLK edge: VC, the amplifier's first stage, the capacitor nodes
+of the network, the output capacitor and the inductor current. Restarting from
+VC and the output alone left tails of 1 to 4 mA through the output capacitor
+(steady_1v8 and steady_1v0 at tt), and restarting from a VC guessed from the
+nominal ramp left 34 to 116 mA at ss_cold and ff_hot.
