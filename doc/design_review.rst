@@ -43,9 +43,8 @@ Findings of the first review
      - Every converter bench starts from an operating point solved with the
        output capacitor, VC, the amplifier's first stage, the ramp and the
        latches held, and with the inductor current set by a board source that
-       steps to zero in 10 ps. A first run of 1.5 us reads the ramp slope and
-       sets VC, a second run of 4 us finds the state at a CLK edge for the
-       corner and sample, and the measured run restarts from it.
+       steps to zero in 10 ps. A first run of 4 us finds the state at a CLK
+       edge for the corner and sample, and the measured run restarts from it.
        Each figure fails when C dVout/dt exceeds 0.5 mA over its window.
      - Every converter bench; ``measure/efficiency.py``, ``loadstep.py`` and
        ``loopgain.py`` with their tests.

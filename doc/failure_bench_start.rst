@@ -20,10 +20,18 @@ The benches solve an operating point with only storage nodes held: the output
 capacitor, VC, the ramp and the latch states. The board puts a voltage source
 in series with the inductor that sets its valley current at the operating
 point while the low side conducts, and steps to zero in 10 ps. A first run of
-1.5 us reads the ramp slope and sets VC for the on-time that the output needs.
-A second run of 4 us then settles the loop, and the measured run restarts from
-its state at a CLK edge: VC, the amplifier's first stage, the capacitor nodes
-of the network, the output capacitor and the inductor current. Restarting from
-VC and the output alone left tails of 1 to 4 mA through the output capacitor
-(steady_1v8 and steady_1v0 at tt), and restarting from a VC guessed from the
-nominal ramp left 34 to 116 mA at ss_cold and ff_hot.
+4 us then settles the loop, and the measured run restarts from its state at a
+CLK edge: VC, the amplifier's first stage, the output capacitor and the
+inductor current. Restarting from VC and the output alone left tails of 1 to
+4 mA through the output capacitor at tt.
+
+Still open
+----------
+
+The first run starts from VC = 0.3 V + (VOUT + 0.072 V)/5, which holds at tt
+only. At ss_cold and ff_hot, where the ramp amplitude is 0.78 and 1.22 times
+AVIN/5, and for most mismatch samples, the loop is still settling after the
+first run, and the window fails the 0.5 mA limit (steady_1v8: -34 mA at
+ss_cold and 117 mA at ff_hot; steady_1v0: 4.5 mA at tt). Setting VC from the
+ramp slope read in a short run, and restarting from the network's capacitor
+nodes as well, left 1.1 to 1.6 mA at tt, and was not kept.

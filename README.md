@@ -37,6 +37,10 @@ The ground pin is called VSS in the netlists because ngspice treats a node named
 
 RESULTS_TABLE
 
+## Simulation time
+
+The whole converter simulates at about 26 CPU seconds per simulated microsecond (`steady_1v8` at tt, 11 us in 288 s, one ngspice thread), and the switching stage alone at about 22 (`deadtime` at tt, 4 us in about 87 s). Every converter bench runs a 1.5 us run that reads the ramp, a 4 us run that settles the loop, and then its measured run from the state at a CLK edge. The steady window is 4 to 9 us, the load step comes at 3 us of a 23 us run, and the loop window is 25 us (50 periods) after 1 us.
+
 ## Running it
 
 You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a run that ends with SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
