@@ -35,11 +35,35 @@ The ground pin is called VSS in the netlists because ngspice treats a node named
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet), from the CI run `signoff run signoff/roundstep_buck.toml` of this landing (SIGNOFF OPEN). A dash means that the run gave no figure; `signoff/pending` gives the reason for every row that is not met.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| regulates_typical (`steady_1v8.vout_err_pct`) | within 3 % | +0.037 % | not run (tt only) | not run (tt only) | met |
+| staggers_1v8 (`steady_1v8.stagger_faults`) | 0 cycles | 0 | – | – | open: ss_cold and ff_hot not settled |
+| staggers_1v0 (`steady_1v0.stagger_faults`) | 0 cycles | – | – | – | open: not settled |
+| accuracy_1v8 (`steady_1v8.vout_err_pct`) | within 3 % | +0.037 % | – | – | open: ss_cold and ff_hot not settled |
+| accuracy_1v0 (`steady_1v0.vout_err_pct`) | within 3 % | – | – | – | open: not settled |
+| accuracy_mismatch (10 samples, 3 sigma) | within 3 % | 2 of 10 samples settled (+0.44 %, -1.38 %) | | | open: not settled |
+| bounce (`bounce.ratio_pct`) | at most 60 % | 76.8 % | 70.3 % | 75.6 % | open: missed |
+| bounce_stretch | at most 50 % | 76.8 % | 70.3 % | 75.6 % | stretch, missed |
+| dead_time (`deadtime.min_ns`, -20 and 85 C) | at least 1 ns | 6.66 / 6.05 ns | 8.60 / 8.41 ns | 5.25 / 4.99 ns | met |
+| dead_time_mismatch (10 samples) | at least 1 ns | 6.18 to 6.87 ns | | | met |
+| efficiency (`steady_1v8.eff_pct`) | at least 80 % | 84.9 % | – | – | open: ss_cold and ff_hot not settled |
+| efficiency_stretch | at least 90 % | 84.9 % | not run (tt only) | not run (tt only) | stretch, missed |
+| undershoot_1v8 / 1v0 (`loadstep_*.undershoot_mv`) | at most 60 mV | – | – | – | open: not settled before the step |
+| settling_1v8 / 1v0 (`loadstep_*.settle_us`) | at most 40 us | – | – | – | open: not settled before the step |
+| phase_margin_1v8 / 1v0 (`loop_*.pm_deg`) | at least 45 deg | – | – | – | open: not settled in the window |
+| amplifier_stability (`ea_loop.pm_deg`, both ranges) | at least 45 deg | 124.7 deg | 130.1 deg | 120.7 deg | met |
+| bias_startup (`startup.ibias_ua`) | at least 1 uA | 9.24 uA | 6.55 uA | 13.64 uA | met |
+| controller_current (`steady_1v8.iq_ua`) | at most 600 uA | 188 uA | not run (tt only) | not run (tt only) | met |
+| model_agreement (`model.eff_delta_pts`) | at most 2 pts | – | | | open: the model is not built |
+
+The converter benches start from a VC that is right at tt and 1.8 V only. Elsewhere the output is still settling in the measured window, and the settling rule (C dVout/dt at most 0.5 mA) voids the run, so those benches print no figure yet. At tt the steady stage staggers its five segments 5.5 ns from first to last, and the least dead time is 5.0 ns at ff_hot and 85 C.
 
 ## Simulation time
 
-The whole converter simulates at about 26 CPU seconds per simulated microsecond (`steady_1v8` at tt, 11 us in 288 s, one ngspice thread), and the switching stage alone at about 22 (`deadtime` at tt, 4 us in about 87 s). Every converter bench runs a 1.5 us run that reads the ramp, a 4 us run that settles the loop, and then its measured run from the state at a CLK edge. The steady window is 4 to 9 us, the load step comes at 3 us of a 23 us run, and the loop window is 25 us (50 periods) after 1 us.
+In the CI run above, the whole converter simulated at about 25 CPU seconds per simulated microsecond (`steady_1v8` at tt, 13 us in 320 s, one ngspice thread each, eight runs at a time), and the switching stage alone at about 14 (`deadtime` at tt and 85 C, 4 us in 54 s). The whole CI took 36 minutes of wall time and 262 CPU minutes; the longest run was `loop_1v8` at tt, 779 s. Every converter bench runs a 4 us run that settles the loop, then its measured run from the state at a CLK edge. The steady window is 4 to 9 us, the load step comes at 3 us of a 23 us run, and the loop window is 25 us (50 periods) after 1 us.
 
 ## Running it
 
