@@ -1,9 +1,16 @@
 * bounce: converter and its single-tap reference, 1.8 V and 100 mA
 
-.param vc0={0.3 + (1.8 + 0.1*0.72)/5}
-.param il0={0.1 - 0.25*(vdd-1.8)*1.8/vdd}
-.param vout0=1.8
+* operating point
+.param target=1.8 load=0.1
+.param period=500n inductance=1u r_loss=0.72 ramp_gain=5 ramp_valley=0.3
+.param vc0={ramp_valley + (target + load*r_loss)/ramp_gain}
+.param il0={load - 0.5*(vdd - target)*(target/vdd)*period/inductance}
+.param vout0=target d2_0=0.8 c_out=20u iload_settle=load
+.param vc0_r=vc0 il0_r=il0 vout0_r=vout0 d2_0_r=d2_0
+.param step_last_r=0 vout_mean_r=vout0_r vc_last_r=0 gap_last_r=0
+
 .include environment.spice
+.include start.spice
 
 * reference stage: predrivers 0 to 4 of each side all fed from tap 0
 .subckt power_stage_reference VIN VSS LX CMP RST IB
@@ -24,6 +31,13 @@ xseg2 VIN VSS LX HS_PU2 HS_PD2 LS_PU2 LS_PD2 HS_G2 LS_G2 HS_PD0 LS_PU0 power_seg
 xseg3 VIN VSS LX HS_PU3 HS_PD3 LS_PU3 LS_PD3 HS_G3 LS_G3 HS_PD0 LS_PU0 power_segment
 xseg4 VIN VSS LX HS_PU4 HS_PD4 LS_PU4 LS_PD4 HS_G4 LS_G4 HS_PD0 LS_PU0 power_segment
 xdecap VIN VSS decap
+
+* estimated wire loads: the hold lines as in the product, and tap 0's line run on to the
+* four other predrivers, each as long as one tap line of the product
+chold_hs HS_PD0 VSS 200f
+chold_ls LS_PU0 VSS 200f
+ctap_hs HS_TAP0 VSS 600f
+ctap_ls LS_TAP0 VSS 600f
 .ends
 
 * the same top level around the reference stage
@@ -35,54 +49,66 @@ xcomp AVIN VSS VSENSE FB VC RANGE compensator
 xramp AVIN VSS CLK RAMP RST IB_RAMP ramp
 xcmp AVIN VSS RAMP VC CMP IB_CMP comparator
 xps VIN VSS LX CMP RST IB_DLY power_stage_reference
+
+* estimated wire loads as in the product
+ccmp CMP VSS 60f
+crst RST VSS 60f
+cdly IB_DLY VSS 60f
+cvc VC VSS 30f
+cramp RAMP VSS 30f
 .ends
 
 * product and reference, each on its own board
-xboard vin avin vss lx vout ref clk range board target=1.8 high=1 load_first=0.1 load_second=0.1
+xboard vin avin vss lx vout ref clk range board target={target} high=1 load_first={load} load_second={load} cout={c_out}
 xdut vin avin vss lx vout ref clk range roundstep_buck
-xboard_r vin_r avin_r vss_r lx_r vout_r ref_r clk_r range_r board target=1.8 high=1 load_first=0.1 load_second=0.1
+xboard_r vin_r avin_r vss_r lx_r vout_r ref_r clk_r range_r board target={target} high=1 load_first={load} load_second={load} cout={c_out}
++ vstart={vout0_r} istart={il0_r}
 xref vin_r avin_r vss_r lx_r vout_r ref_r clk_r range_r roundstep_buck_reference
 
-* steady start of both: output capacitor, VC, ramp and the latches with the low side on
-.ic v(xboard.co_c)=1.8 v(xdut.vc)={vc0} v(xdut.ramp)=0.31 v(xdut.xramp.val)=0.31
-+ v(xdut.xps.xtc.qb)={vdd} v(xdut.xps.xtc.reqb)={vdd} v(xdut.xps.xtc.hs_onb)={vdd} v(xdut.xps.xtc.ls_on)={vdd}
-+ v(xdut.xps.xtc.hs4_off)={vdd} v(xdut.xps.xtc.hs_okb)=0 v(xdut.xps.xtc.ls_okb)={vdd}
-.ic v(xboard_r.co_c)=1.8 v(xref.vc)={vc0} v(xref.ramp)=0.31 v(xref.xramp.val)=0.31
+* held start of the reference, as start.spice gives the product's
+.ic v(xboard_r.co_c)={vout0_r} v(ref_r)=0.6
++ v(xref.vc)={vc0_r} v(xref.xea.d2)={d2_0_r} v(xref.ramp)=0.31 v(xref.xramp.val)=0.31
++ v(xref.xps.hs_g0)={vdd} v(xref.xps.hs_g1)={vdd} v(xref.xps.hs_g2)={vdd} v(xref.xps.hs_g3)={vdd} v(xref.xps.hs_g4)={vdd}
 + v(xref.xps.xtc.qb)={vdd} v(xref.xps.xtc.reqb)={vdd} v(xref.xps.xtc.hs_onb)={vdd} v(xref.xps.xtc.ls_on)={vdd}
 + v(xref.xps.xtc.hs4_off)={vdd} v(xref.xps.xtc.hs_okb)=0 v(xref.xps.xtc.ls_okb)={vdd}
 
+* analysis
+* Both converters are searched in the same trials, so that they run at the same settled
+* inductor current, which the measurement checks. The two converters cost about five times
+* one converter a simulated microsecond, so the search stops once a held trial moves VC and
+* the output by under 1 mV, which leaves the mean inductor current within a few mA of the
+* load.
 .options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
+.include saves.spice
+.save v(clk_r) v(vin_r) v(vss_r) v(lx_r) v(vout_r) v(xboard_r.co_c) i(v.xboard_r.vil)
++ i(v.xboard_r.viload) v(xboard_r.cin_c) i(v.xboard_r.vibat) i(v.xboard_r.viavin) v(xref.xps.xdecap.mid)
++ v(xref.vc) v(xref.fb) v(xref.ramp) v(xref.xea.d2)
++ v(xref.xps.hs_g0) v(xref.xps.hs_g1) v(xref.xps.hs_g2) v(xref.xps.hs_g3) v(xref.xps.hs_g4)
++ v(xref.xps.ls_g0) v(xref.xps.ls_g1) v(xref.xps.ls_g2) v(xref.xps.ls_g3) v(xref.xps.ls_g4)
+.csparam vc_now_2={vc0_r} vout_now_2={vout0_r} vout_mean_2={vout_mean_r} step_last_2={step_last_r}
+.csparam vc_last_2={vc_last_r} gap_last_2={gap_last_r}
 .control
-set wr_singlescale
-set wr_vecnames
-tran 100p 5.5u 0 1n
-let clk = v(clk)
-let vin = v(vin)
-let vss = v(vss)
-let hs0 = v(xdut.xps.hs_g0)
-let hs1 = v(xdut.xps.hs_g1)
-let hs2 = v(xdut.xps.hs_g2)
-let hs3 = v(xdut.xps.hs_g3)
-let hs4 = v(xdut.xps.hs_g4)
-let ls0 = v(xdut.xps.ls_g0)
-let ls1 = v(xdut.xps.ls_g1)
-let ls2 = v(xdut.xps.ls_g2)
-let ls3 = v(xdut.xps.ls_g3)
-let ls4 = v(xdut.xps.ls_g4)
-wrdata bounce_product.txt clk vin vss hs0 hs1 hs2 hs3 hs4 ls0 ls1 ls2 ls3 ls4
-let clk = v(clk_r)
-let vin = v(vin_r)
-let vss = v(vss_r)
-let hs0 = v(xref.xps.hs_g0)
-let hs1 = v(xref.xps.hs_g1)
-let hs2 = v(xref.xps.hs_g2)
-let hs3 = v(xref.xps.hs_g3)
-let hs4 = v(xref.xps.hs_g4)
-let ls0 = v(xref.xps.ls_g0)
-let ls1 = v(xref.xps.ls_g1)
-let ls2 = v(xref.xps.ls_g2)
-let ls3 = v(xref.xps.ls_g3)
-let ls4 = v(xref.xps.ls_g4)
-wrdata bounce_reference.txt clk vin vss hs0 hs1 hs2 hs3 hs4 ls0 ls1 ls2 ls3 ls4
+set units = ( 1 2 )
+set real_trials = 0
+set tolerance = 1e-3
+.endc
+.include settle.spice
+.control
+tran 100p 5u 0 0.2n
+.endc
+
+* measures
+.control
+set unit = 1
+.endc
+.include probes.spice
+.control
+wrdata bounce_product.txt clk vin vss hs0 hs1 hs2 hs3 hs4 ls0 ls1 ls2 ls3 ls4 il
+set unit = 2
+.endc
+.include probes.spice
+.control
+wrdata bounce_reference.txt clk vin vss hs0 hs1 hs2 hs3 hs4 ls0 ls1 ls2 ls3 ls4 il
+rusage cputime
 .endc
 .end

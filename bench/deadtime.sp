@@ -1,87 +1,259 @@
-* deadtime: switching stage with bias, package, decap and inductor
+* deadtime: switching stage at 1.8 V and 1.0 V, 100 mA
 
-.include ../netlist/roundstep_buck.spice
+.param period=500n
+.param inductance=1u
+.param load=0.1
+.param vout_high=1.8
+.param vout_low=1.0
+.param vout0={vout_high}
+.param range_level=1
+.param trim=0
+.param diffusion=0.29
 
-* battery, input capacitor and bond wires
-vbat bat 0 {vdd}
-rbat bat pin_vin 0.1
-rcin pin_vin cin_esr 5m
-lcin cin_esr cin_esl 0.5n
-ccin cin_esl 0 10u
-lvin pin_vin vin_w 1n
-rvin vin_w vin 0.63m
-lavin pin_vin avin_w 1n
-ravin avin_w avin 0.63m
-lgnd vss gnd_w 1n
-rgnd gnd_w 0 0.63m
+* operating point of the range
+* The duty estimate takes the winding and one switch with its bond wire in series. trim
+* corrects the on-time for the delays from RST and the comparator to the switches.
+.param series_resistance=0.63
+.param duty={(vout0 + load*series_resistance)/vdd}
+.param il0={load - (vdd - vout0)*duty*period/(2*inductance)}
+.param ton={duty*period + trim}
 
-* bias block, as in the product
+* RST and comparator drive
+.param edge=1n
+.param rst_high=29n
+.param rst_end={edge + rst_high + edge/2}
+.param cmp_fall=15n
+.param drive_resistance=50
+
+* short-pulse pairs
+* The cycle with the short pulse lasts short_period, and the cycle after it is made long
+* enough to return the inductor current with at least min_off of low side. At 1.8 V and
+* 2.7 V, a whole skipped period could not be returned within one period. Both ranges take
+* the pair length of the 1.8 V range, so that their runs share one time axis.
+.param short_period=150n
+.param min_off=150n
+.param duty_high={(vout_high + load*series_resistance)/vdd}
+.param recovery_period={max(period, (duty_high*short_period + min_off)/(1 - duty_high))}
+.param pair_period={short_period + recovery_period}
+.param first_pair={2*period}
+.param pairs=8
+.param back0=0
+.param back1=0
+.param back2=0
+.param back3=0
+.param back4=0
+.param back5=0
+.param back6=0
+.param back7=0
+* First guess of the on-time that a short cycle gains over its cut, per volt of output.
+* The inductor current is still negative when the high side turns off, so the node stays
+* high until the low side is back on. The first run corrects every pair by its own drift.
+.param excess_per_volt=11n
+
+.csparam period={period}
+.csparam inductance={inductance}
+.csparam vout_high={vout_high}
+.csparam vout_low={vout_low}
+.csparam pairs={pairs}
+.csparam pair_period={pair_period}
+.csparam first_pair={first_pair}
+.csparam run_end={first_pair + pairs*pair_period}
+
+.include environment.spice
+
+* one cycle of RST and of the comparator trip, trip counted from the end of RST
+.subckt cycle_drive rst_in rst_out cmp_in cmp_out start=0 trip=0
+vrst rst_out rst_in pwl({start} 0 {start+edge} {vdd} {start+edge+rst_high} {vdd} {start+2*edge+rst_high} 0)
+vcmp cmp_in cmp_out pwl({start+cmp_fall} 0 {start+cmp_fall+edge} {vdd}
++ {start+rst_end+trip-edge/2} {vdd} {start+rst_end+trip+edge/2} 0)
+.ends
+
+* short cycle cut at cut, then the cycle that returns its current
+* The pair holds the on-time of pair_period at the normal duty, so the delays from RST and
+* the comparator to the switches cancel and the recovery trips at about 2 ton - cut.
+.subckt pair_drive rst_in rst_out cmp_in cmp_out start=0 cut=0 back=0
+xshort rst_in rst_mid cmp_in cmp_mid cycle_drive start={start} trip={cut}
+xback rst_mid rst_out cmp_mid cmp_out cycle_drive start={start+short_period}
++ trip={2*ton - cut + duty*(pair_period - 2*period) - excess_per_volt*vout0 + back}
+.ends
+
+* input device of a block fed by the bias block
+.subckt bias_input ib avin width=1 length=1
+xm ib ib avin avin sky130_fd_pr__pfet_g5v0d10v5 L={length} W={width} nf=1
++ ad={width*diffusion} as={width*diffusion} pd={2*(width+diffusion)} ps={2*(width+diffusion)}
+.ends
+
+* supplies
+xboard vin avin vss lx vout ref clk range board target={vout0} high={range_level}
++ load_first={load} load_second={load}
 xbias avin vss ib_ea ib_cmp ib_ramp ib_dly bias
 xdecap_avin avin vss decap
-vea avin ib_ea 0
-vcmp avin ib_cmp 0
-vramp avin ib_ramp 0
+
+* load the bias outputs with the input devices of the error amplifier, comparator and ramp
+xload_ea ib_ea avin bias_input width=5 length=2
+xload_cmp ib_cmp avin bias_input width=4 length=1
+xload_ramp ib_ramp avin bias_input width=8 length=2
+
+* stimulus: two normal cycles, then the pairs
+vcmp_idle cmp0 0 {vdd}
+xc0 0 rst1 cmp0 cmp1 cycle_drive start=0 trip={ton}
+xc1 rst1 rst2 cmp1 cmp2 cycle_drive start={period} trip={ton}
+xp0 rst2 rst3 cmp2 cmp3 pair_drive start={first_pair} cut=0 back={back0}
+xp1 rst3 rst4 cmp3 cmp4 pair_drive start={first_pair + pair_period} cut=3n back={back1}
+xp2 rst4 rst5 cmp4 cmp5 pair_drive start={first_pair + 2*pair_period} cut=10n back={back2}
+xp3 rst5 rst6 cmp5 cmp6 pair_drive start={first_pair + 3*pair_period} cut=20n back={back3}
+xp4 rst6 rst7 cmp6 cmp7 pair_drive start={first_pair + 4*pair_period} cut=22n back={back4}
+xp5 rst7 rst8 cmp7 cmp8 pair_drive start={first_pair + 5*pair_period} cut=24n back={back5}
+xp6 rst8 rst9 cmp8 cmp9 pair_drive start={first_pair + 6*pair_period} cut=26n back={back6}
+xp7 rst9 rst10 cmp9 cmp10 pair_drive start={first_pair + 7*pair_period} cut=28n back={back7}
+rrst rst10 rst {drive_resistance}
+rcmp cmp10 cmp {drive_resistance}
 
 * switching stage
 xps vin vss lx cmp rst ib_dly power_stage
 
-* inductor, output capacitor and load
-l1 lx lx_r 1u
-rl lx_r hold 0.419
-* Only at the operating point: sets the inductor's valley current while the low side (about
-* 0.21 ohm with its bond wire) is on, then steps to zero in 10 ps, which moves the inductor
-* current by under 20 uA.
-vhold vout hold pwl(0 {1.0 + 0.63*il0} 10p 0)
-rco vout co_esr 5m
-lco co_esr co_esl 0.5n
-cout co_esl 0 20u
-iload vout 0 0.5
-
-* reset and comparator drive: normal cycles, then pulses of 0, 3 and 10 ns
-* Each short pulse is followed by a cycle of twice the normal on-time, which
-* gives back the inductor current that the short cycle lost. The run is at
-* 1.0 V and 0.5 A so that the current stays within -0.3 to +0.8 A.
-.param period=500n vx={1.0 + 0.5*0.45} ton={period*vx/vdd} trec={2*ton}
-.param il0={0.5 - 0.5*(vdd-vx)*(vx/vdd)*period/1u}
-vrst rst_s 0 pulse(0 {vdd} 0 1n 1n 29n {period})
-rrst rst_s rst 50
-vcmp_s cmp_s 0 pwl(0 {vdd} 15n {vdd} 16n 0
-+ {30n+ton} 0 {31n+ton} {vdd} {period+15n} {vdd} {period+16n} 0
-+ {period+30n+ton} 0 {period+31n+ton} {vdd} {2*period+15n} {vdd} {2*period+16n} 0
-+ {2*period+29n} 0 {2*period+30n} {vdd} {3*period+15n} {vdd} {3*period+16n} 0
-+ {3*period+30n+trec} 0 {3*period+31n+trec} {vdd} {4*period+15n} {vdd} {4*period+16n} 0
-+ {4*period+32n} 0 {4*period+33n} {vdd} {5*period+15n} {vdd} {5*period+16n} 0
-+ {5*period+30n+trec} 0 {5*period+31n+trec} {vdd} {6*period+15n} {vdd} {6*period+16n} 0
-+ {6*period+39n} 0 {6*period+40n} {vdd} {7*period+15n} {vdd} {7*period+16n} 0
-+ {7*period+30n+trec} 0 {7*period+31n+trec} {vdd})
-rcmp cmp_s cmp 50
-
-* steady start: the operating point is solved with these nodes held, low side on
-.ic v(co_esl)=1.0
+* analysis
+* The operating point is solved with the output charged and the low side on.
+.ic v(xboard.co_c)={vout0}
 + v(xps.hs_g0)={vdd} v(xps.hs_g1)={vdd} v(xps.hs_g2)={vdd} v(xps.hs_g3)={vdd} v(xps.hs_g4)={vdd}
 + v(xps.xtc.qb)={vdd} v(xps.xtc.reqb)={vdd} v(xps.xtc.hs_onb)={vdd} v(xps.xtc.ls_on)={vdd}
 + v(xps.xtc.hs4_off)={vdd} v(xps.xtc.hs_okb)=0 v(xps.xtc.ls_okb)={vdd}
+
+.save v(vin) v(vss) i(v.xboard.vil)
++ v(xps.hs_g0) v(xps.hs_g1) v(xps.hs_g2) v(xps.hs_g3) v(xps.hs_g4)
++ v(xps.ls_g0) v(xps.ls_g1) v(xps.ls_g2) v(xps.ls_g3) v(xps.ls_g4)
 
 .options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100p 4u 0 1n
-let vin = v(vin)
-let vss = v(vss)
-let hs0 = v(xps.hs_g0)
-let hs1 = v(xps.hs_g1)
-let hs2 = v(xps.hs_g2)
-let hs3 = v(xps.hs_g3)
-let hs4 = v(xps.hs_g4)
-let ls0 = v(xps.ls_g0)
-let ls1 = v(xps.ls_g1)
-let ls2 = v(xps.ls_g2)
-let ls3 = v(xps.ls_g3)
-let ls4 = v(xps.ls_g4)
-let lxv = v(lx)
-let ilv = i(l1)
-wrdata deadtime.txt vin vss hs0 hs1 hs2 hs3 hs4 ls0 ls1 ls2 ls3 ls4 lxv ilv
-rusage cputime
+let print_step = 50p
+let max_step = 1n
+
+* 1.8 V: trim the on-time from the valley drift of the first cycle
+* The valley is taken at two RST edges, where the low side is on and the current falls
+* linearly. A volt-second error moves it by 1/L.
+tran $&print_step $&period 0 $&max_step
+meas tran valley_start find i(v.xboard.vil) at=0
+meas tran valley_end find i(v.xboard.vil) at=$&period
+meas tran vin_mean avg v(vin) from=0 to=$&period
+let trim_found = -(valley_end - valley_start)*inductance/vin_mean
+echo deadtime: 1.8 V on-time trim $&trim_found s
+alterparam trim = $&trim_found
+reset
+
+* find the recovery trip of every pair from its drift in a first run
+tran $&print_step $&run_end 0 $&max_step
+meas tran vin_mean avg v(vin) from=0 to=$&run_end
+let pair = 0
+while pair < pairs
+  let pair_start = first_pair + pair*pair_period
+  let pair_end = pair_start + pair_period
+  meas tran valley_start find i(v.xboard.vil) at=$&pair_start
+  meas tran valley_end find i(v.xboard.vil) at=$&pair_end
+  let back_found = -(valley_end - valley_start)*inductance/vin_mean
+  set index = "$&pair"
+  alterparam back$index = $&back_found
+  let pair = pair + 1
+end
+reset
+
+* run, and resample on the print step so that both ranges share one time axis
+tran $&print_step $&run_end 0 $&max_step
+linearize v(vin) v(vss) i(v.xboard.vil) v(xps.hs_g0) v(xps.hs_g1) v(xps.hs_g2) v(xps.hs_g3) v(xps.hs_g4)
++ v(xps.ls_g0) v(xps.ls_g1) v(xps.ls_g2) v(xps.ls_g3) v(xps.ls_g4)
+set plot_high = $curplot
+
+* 1.0 V: the same
+alterparam vout0 = $&vout_low
+alterparam range_level = 0
+alterparam trim = 0
+alterparam back0 = 0
+alterparam back1 = 0
+alterparam back2 = 0
+alterparam back3 = 0
+alterparam back4 = 0
+alterparam back5 = 0
+alterparam back6 = 0
+alterparam back7 = 0
+reset
+tran $&print_step $&period 0 $&max_step
+meas tran valley_start find i(v.xboard.vil) at=0
+meas tran valley_end find i(v.xboard.vil) at=$&period
+meas tran vin_mean avg v(vin) from=0 to=$&period
+let trim_found = -(valley_end - valley_start)*inductance/vin_mean
+echo deadtime: 1.0 V on-time trim $&trim_found s
+alterparam trim = $&trim_found
+reset
+tran $&print_step $&run_end 0 $&max_step
+meas tran vin_mean avg v(vin) from=0 to=$&run_end
+let pair = 0
+while pair < pairs
+  let pair_start = first_pair + pair*pair_period
+  let pair_end = pair_start + pair_period
+  meas tran valley_start find i(v.xboard.vil) at=$&pair_start
+  meas tran valley_end find i(v.xboard.vil) at=$&pair_end
+  let back_found = -(valley_end - valley_start)*inductance/vin_mean
+  set index = "$&pair"
+  alterparam back$index = $&back_found
+  let pair = pair + 1
+end
+reset
+tran $&print_step $&run_end 0 $&max_step
+linearize v(vin) v(vss) i(v.xboard.vil) v(xps.hs_g0) v(xps.hs_g1) v(xps.hs_g2) v(xps.hs_g3) v(xps.hs_g4)
++ v(xps.ls_g0) v(xps.ls_g1) v(xps.ls_g2) v(xps.ls_g3) v(xps.ls_g4)
+set plot_low = $curplot
+.endc
+
+* measures
+.control
+setplot $plot_low
+let vin_1v0 = v(vin)
+let vss_1v0 = v(vss)
+let hs0_1v0 = v(xps.hs_g0)
+let hs1_1v0 = v(xps.hs_g1)
+let hs2_1v0 = v(xps.hs_g2)
+let hs3_1v0 = v(xps.hs_g3)
+let hs4_1v0 = v(xps.hs_g4)
+let ls0_1v0 = v(xps.ls_g0)
+let ls1_1v0 = v(xps.ls_g1)
+let ls2_1v0 = v(xps.ls_g2)
+let ls3_1v0 = v(xps.ls_g3)
+let ls4_1v0 = v(xps.ls_g4)
+let il_1v0 = i(v.xboard.vil)
+
+setplot $plot_high
+let vin_1v8 = v(vin)
+let vss_1v8 = v(vss)
+let hs0_1v8 = v(xps.hs_g0)
+let hs1_1v8 = v(xps.hs_g1)
+let hs2_1v8 = v(xps.hs_g2)
+let hs3_1v8 = v(xps.hs_g3)
+let hs4_1v8 = v(xps.hs_g4)
+let ls0_1v8 = v(xps.ls_g0)
+let ls1_1v8 = v(xps.ls_g1)
+let ls2_1v8 = v(xps.ls_g2)
+let ls3_1v8 = v(xps.ls_g3)
+let ls4_1v8 = v(xps.ls_g4)
+let il_1v8 = i(v.xboard.vil)
+
+* copy the 1.0 V vectors beside them and write both
+let vin_1v0 = {$plot_low}.vin_1v0
+let vss_1v0 = {$plot_low}.vss_1v0
+let hs0_1v0 = {$plot_low}.hs0_1v0
+let hs1_1v0 = {$plot_low}.hs1_1v0
+let hs2_1v0 = {$plot_low}.hs2_1v0
+let hs3_1v0 = {$plot_low}.hs3_1v0
+let hs4_1v0 = {$plot_low}.hs4_1v0
+let ls0_1v0 = {$plot_low}.ls0_1v0
+let ls1_1v0 = {$plot_low}.ls1_1v0
+let ls2_1v0 = {$plot_low}.ls2_1v0
+let ls3_1v0 = {$plot_low}.ls3_1v0
+let ls4_1v0 = {$plot_low}.ls4_1v0
+let il_1v0 = {$plot_low}.il_1v0
+wrdata deadtime.txt vin_1v8 vss_1v8 hs0_1v8 hs1_1v8 hs2_1v8 hs3_1v8 hs4_1v8
++ ls0_1v8 ls1_1v8 ls2_1v8 ls3_1v8 ls4_1v8 il_1v8
++ vin_1v0 vss_1v0 hs0_1v0 hs1_1v0 hs2_1v0 hs3_1v0 hs4_1v0
++ ls0_1v0 ls1_1v0 ls2_1v0 ls3_1v0 ls4_1v0 il_1v0
 .endc
 .end

@@ -83,7 +83,8 @@ alter @iinject_low[acmag] = 1
 ac dec 40 10 1g
 set current_plot = $curplot
 
-* combine both injections per range
+* combine both injections per range and check its crossover
+let failures = 0
 foreach range high low
   let tv = -{$voltage_plot}.v(VCA_$range)/{$voltage_plot}.v(VC_$range)
   let ia = {$current_plot}.i(vprobe_$range)
@@ -91,24 +92,55 @@ foreach range high low
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
-  let fc = 0
-  meas ac fc when loop_db=0 fall=last
 
-  * print only from a settled DC point and a real crossover
+  * count the 0 dB crossings over the sweep
+  let last = length(loop_db) - 1
+  let above = loop_db gt 0
+  let crossings = mean(abs(above[1,last] - above[0,last - 1]))*last
+  let low_db = loop_db[0]
+
+  * take the one fall from the low-frequency gain, from a settled DC point
+  * A sweep that starts below 0 dB or crosses more than once has no single crossover, and
+  * a later fall would read the margin of a resonance rather than of the loop.
   let vc_error = abs({$dc_plot}.vc_$range)
+  let fc = 0
   if vc_error > 0.05
     echo "error: VC is $&vc_error V away from its steady value in range $range"
+    let failures = failures + 1
   else
-    if fc > 0
-      meas ac phase_at_fc find loop_phase at=fc
-      let pm = 180 + phase_at_fc
-      let fc_mhz = fc/1e6
-      echo "fc_mhz = $&fc_mhz"
-      echo "pm_deg = $&pm"
+    if low_db le 0
+      echo "error: the loop gain is $&low_db dB at the lowest frequency in range $range"
+      let failures = failures + 1
     else
-      echo "error: no loop gain crossover in range $range"
+      if crossings ne 1
+        echo "error: the loop gain crosses 0 dB $&crossings times in range $range"
+        let failures = failures + 1
+      else
+        meas ac fc when loop_db=0 fall=1
+        if fc le 0
+          echo "error: no loop gain crossover in range $range"
+          let failures = failures + 1
+        else
+          meas ac phase_at_fc find loop_phase at=fc
+          let pm_$range = 180 + phase_at_fc
+          let fc_mhz_$range = fc/1e6
+        end
+      end
     end
   end
+end
+
+* print only when both ranges hold, and void the run otherwise
+if failures > 0
+  echo "error: $&failures range(s) without a valid crossover"
+  quit 1
+end
+foreach range high low
+  let pm = pm_$range
+  let fc_mhz = fc_mhz_$range
+  echo "range $range: crossover $&fc_mhz MHz, phase margin $&pm deg"
+  echo "fc_mhz = $&fc_mhz"
+  echo "pm_deg = $&pm"
 end
 .endc
 .end

@@ -2,8 +2,12 @@
 
 .include ../netlist/roundstep_buck.spice
 
+* inductor's series resistance, Q of 30 at 2 MHz
+.param r_coil=0.419
+
 * board: battery, input capacitor, bond wires, reference, clock, range pin, filter and load
-.subckt board vin avin vss lx vout ref clk range target=1.8 high=1 load_first=0.1 load_second=0.1 step_at=1
+.subckt board vin avin vss lx vout ref clk range target=1.8 high=1 load_first=0.1 load_second=0.1 step_at=1 cout=20u
++ vstart={vout0} istart={il0}
 vbat bat 0 {vdd}
 vibat bat bat_m 0
 rbat bat_m pin_vin 0.1
@@ -25,14 +29,14 @@ vrange range_s 0 {high*vdd}
 rrange range_s range 1k
 l1 lx lx_m 1u
 vil lx_m lx_r 0
-rl lx_r hold 0.419
-* Only at the operating point: sets the inductor current il0 of the deck while the low side
-* (about 0.21 ohm with its bond wire) is on and the output sits at vout0, then steps to zero
-* in 10 ps, which moves the inductor current by under 20 uA.
-vhold vout hold pwl(0 {vout0 + 0.63*il0} 10p 0)
+rl lx_r hold {r_coil}
+* Only at the operating point: sets the inductor current istart while the low side (about
+* 0.21 ohm with its bond wire) is on and the output sits at vstart, then steps to zero in
+* 10 ps, which moves the inductor current by under 20 uA.
+vhold vout hold pwl(0 {vstart + 0.63*istart} 10p 0)
 rco vout co_esr 5m
 lco co_esr co_c 0.5n
-cout co_c 0 20u
+cout co_c 0 {cout}
 viload vout load_m 0
 iload load_m 0 pwl(0 {load_first} {step_at} {load_first} {step_at+100n} {load_second})
 .ends

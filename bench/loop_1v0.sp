@@ -1,33 +1,46 @@
 * loop_1v0: loop gain from five tones between the output and VSENSE, 1.0 V range
 
-.param vc0={0.3 + (1.0 + 0.1*0.72)/5}
-.param il0={0.1 - 0.25*(vdd-1.0)*1.0/vdd}
-.param vout0=1.0
-.param d2_0=0.8
+* operating point
+.param target=1.0 load=0.1
+.param period=500n inductance=1u r_loss=0.72 ramp_gain=5 ramp_valley=0.3
+.param vc0={ramp_valley + (target + load*r_loss)/ramp_gain}
+.param il0={load - 0.5*(vdd - target)*(target/vdd)*period/inductance}
+.param vout0=target d2_0=0.8 c_out=20u iload_settle=load
+.param tone=0
+
+* board, converter and start
 .include environment.spice
 .include start.spice
-
-xboard vin avin vss lx vout ref clk range board target=1.0 high=0 load_first=0.1 load_second=0.1
+xboard vin avin vss lx vout ref clk range board target={target} high=0 load_first={load} load_second={load} cout={c_out}
 xdut vin avin vss lx vsense ref clk range roundstep_buck
 
 * tones on a 40 kHz grid, no second-order product on a tone
-vtone1 tone1 vout sin(0 2m 40k)
-vtone2 tone2 tone1 sin(0 2m 120k)
-vtone3 tone3 tone2 sin(0 2m 200k)
-vtone4 tone4 tone3 sin(0 2m 360k)
-vtone5 vsense tone4 sin(0 2m 520k)
+vtone1 tone1 vout sin(0 {tone} 40k)
+vtone2 tone2 tone1 sin(0 {tone} 120k)
+vtone3 tone3 tone2 sin(0 {tone} 200k)
+vtone4 tone4 tone3 sin(0 {tone} 360k)
+vtone5 vsense tone4 sin(0 {tone} 520k)
 
+* analysis
+* The search runs without the tones, and they start with the measured run at 0.5 mV each,
+* which keeps the output's drift from their start transient under the settling rule.
 .options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
+.include saves.spice
+.save v(vsense)
+.include settle.spice
+.control
+alterparam tone = 0.5m
+reset
+tran 100p 27.05u 0 0.2n
+.endc
+
+* measures
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vsense) v(xdut.vc) v(xboard.co_c) i(v.xboard.vil) v(xdut.xea.d2)
-.endc
-.include settle.spice
-.control
-tran 100p 26.05u 0 1n
 let vout = v(vout)
 let vsense = v(vsense)
 wrdata loop.txt vout vsense
+rusage cputime
 .endc
 .end

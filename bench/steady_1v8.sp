@@ -1,26 +1,33 @@
 * steady_1v8: converter at 1.8 V and 100 mA
 
-.param vc0={0.3 + (1.8 + 0.1*0.72)/5}
-.param il0={0.1 - 0.25*(vdd-1.8)*1.8/vdd}
-.param vout0=1.8
-.param d2_0=0.8
+* operating point
+.param target=1.8 load=0.1
+.param period=500n inductance=1u r_loss=0.72 ramp_gain=5 ramp_valley=0.3
+.param vc0={ramp_valley + (target + load*r_loss)/ramp_gain}
+.param il0={load - 0.5*(vdd - target)*(target/vdd)*period/inductance}
+.param vout0=target d2_0=0.8 c_out=20u iload_settle=load
+
+* board, converter and start
 .include environment.spice
 .include start.spice
-
-xboard vin avin vss lx vout ref clk range board target=1.8 high=1 load_first=0.1 load_second=0.1
+xboard vin avin vss lx vout ref clk range board target={target} high=1 load_first={load} load_second={load} cout={c_out}
 xdut vin avin vss lx vout ref clk range roundstep_buck
 
+* analysis
 .options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
-.control
-set wr_singlescale
-set wr_vecnames
-.endc
+.include saves.spice
 .include settle.spice
 .control
-tran 100p 9u 0 1n
+tran 100p 7u 0 0.2n
+.endc
+
+* measures
+.control
+set unit = 1
 .endc
 .include probes.spice
 .control
 wrdata steady.txt clk vin vss hs0 hs1 hs2 hs3 hs4 ls0 ls1 ls2 ls3 ls4 vout iload vcin ibat vdecap il iavin vc
+rusage cputime
 .endc
 .end

@@ -33,7 +33,8 @@ Findings of the first review
        asymmetry and drops below 1 ns at the fast cell and at ss, 2.7 V, 85 C.
      - Serious
      - The interlock senses the last segment's gate (HS4_GATE, LS4_GATE) and
-       starts the other line two delay cells later.
+       starts the other line, whose tap 0 follows one delay cell later. The
+       first netlist had two more cells there (see W5).
      - ``dead_time`` at -20 and 85 C of every corner; ``dead_time_mismatch``.
    * - R3
      - No bench could start settled. ``uic`` alone starts every node at 0 V,
@@ -43,8 +44,8 @@ Findings of the first review
      - Every converter bench starts from an operating point solved with the
        output capacitor, VC, the amplifier's first stage, the ramp and the
        latches held, and with the inductor current set by a board source that
-       steps to zero in 10 ps. A first run of 4 us finds the state at a CLK
-       edge for the corner and sample, and the measured run restarts from it.
+       steps to zero in 10 ps. A bounded search finds the state for the
+       corner and sample (see W1), and the measured run starts from it.
        Each figure fails when C dVout/dt exceeds 0.5 mA over its window.
      - Every converter bench; ``measure/efficiency.py``, ``loadstep.py`` and
        ``loopgain.py`` with their tests.
@@ -128,3 +129,134 @@ Cases of the second reading
        bond wire and decoupling, which feeds the delay cells at every corner,
        temperature and mismatch sample.
      - ``dead_time`` and ``dead_time_mismatch`` rows.
+
+Findings of the whole-circuit review
+------------------------------------
+
+The first transistor netlist was read with waveforms of ``bounce`` and
+``steady_1v8`` at tt and ff_hot. Its findings, and the four that a reading of
+the revised plan added (V1 to V4), stand below with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - W1
+     - Converter benches gave no figure off tt: the fixed VC start was wrong by
+       90 to 130 mV at ss_cold and ff_hot, and the 4 us settling run could not
+       remove it.
+     - Serious
+     - ``bench/settle.spice``: a bounded search with the output held by 1 F,
+       then trials with the real capacitor (see
+       ``failure_settling_search.rst``).
+     - Every converter bench prints ``settle_trials``, ``settle_vc_mv`` and
+       ``settle_vout_mv``; the post scripts print the window's drift.
+   * - W2
+     - The high side turned on again about 2 ns after turning off at ff_hot
+       and in four mismatch samples, while the on-chip VIN rang.
+     - Serious
+     - The same drag of the off high-side gates through Cgd appeared in the
+       dead-time bench when LX fell hard after a cut pulse. The low-side
+       turn-on device is now 20 um (``failure_gate_kick.rst``), which keeps
+       the high-side drive at or under 0.37 V there. In the converter the
+       case is still open: segments 0 and 1 cross back over 0.5 V for 0.2 to
+       0.9 ns while VIN rings at the commutation, in every cycle at tt and
+       ff_hot. ``stagger_faults`` is now measured whatever the efficiency
+       verdict.
+     - ``staggers_1v8`` and ``staggers_1v0`` rows.
+   * - W3
+     - Bounce 70 to 77 % of the reference against 60 %: segment 4 alone
+       commutates the peak current.
+     - Serious
+     - Open: the common turn-off step is not built.
+     - ``bounce`` row, listed in ``signoff/pending``.
+   * - W4
+     - Delay step 1.38 ns at tt against a nominal 1 ns.
+     - Serious
+     - The delay cell's starving devices, MIM and restoring inverter were
+       resized: 0.95 to 1.02 ns at tt, 0.75 to 1.27 ns over every corner and
+       temperature end.
+     - ``delay_step_min`` and ``delay_step_max`` rows of the project's own
+       configuration, on ``bench/taps.sp``.
+   * - W5
+     - Dead time 6.7 ns at tt against a 2.5 ns plan.
+     - Serious
+     - The two interlock cells after the gate sensor are removed. The normal
+       hand-overs give 3.4 to 4.5 ns at tt and at least 2.85 ns at ff_hot.
+       The sensor, logic, predriver and final driver take about 2.4 ns, not
+       the 1.5 ns of the plan, so about 2.5 ns is not reached.
+     - ``dead_time``, ``dead_time_mismatch``.
+   * - W6
+     - The dead-time bench ran above the rating, with short pulses that ended
+       before the high side started and the bias outputs tied to AVIN.
+     - Serious
+     - ``bench/deadtime.sp`` runs at the rated point from the real bias
+       outputs, with cut pulses after the high side starts.
+     - ``dead_time``, ``dead_time_mismatch``; ``tests/test_deadtime.py``.
+   * - W7
+     - Measurements passed dead circuits, and several tests were missing.
+     - Moderate
+     - Every measurement fails a still ground, a stuck output, a segment that
+       never turns on and an error in either range of ``ea_loop``.
+     - ``tests/``.
+   * - W8
+     - The bounce bench was not settled: the mean inductor current drifted
+       from 71 to 110 mA in the window.
+     - Moderate
+     - Product and reference are searched together in held trials (trials
+       with the real capacitor would take the run past its time limit, see
+       ``failure_bounce_time.rst``), and ``bounce.py`` fails when their mean
+       inductor currents differ by more than 5 mA.
+     - ``bounce`` row; ``tests/test_bounce.py``.
+   * - W9
+     - No wire loads at the top level on CMP, RST, IB_DLY, VC, RAMP and the
+       hold lines, and the reference's tap 0 loaded as one predriver.
+     - Moderate
+     - Estimated wire loads in ``netlist/roundstep_buck.spice`` and on the
+       reference's tap 0 lines (600 fF for the four extra predrivers).
+     - Every converter bench.
+   * - W10
+     - Loop tones restarted at phase zero after the settling run.
+     - Moderate
+     - Open: the tones start with the measured run, after the search, and the
+       window opens 2 us later. The tones are 0.5 mV each, so their start
+       transient is a quarter of what it was (``failure_loop_tones.rst``).
+     - ``phase_margin`` rows.
+   * - W11
+     - Records named no runs.
+     - Moderate
+     - Notes written since name the run of each figure; older notes are
+       unchanged.
+     - ``doc/``.
+   * - W12
+     - Decks copied the board and used unexplained numbers.
+     - Moderate
+     - Converter decks share ``environment.spice``, ``start.spice``,
+       ``saves.spice``, ``settle.spice`` and ``probes.spice``, with named
+       parameters and labelled sections.
+     - Every bench.
+   * - V1
+     - A slower gate slope cannot share the commutation.
+     - Serious
+     - Open, as W3.
+     - ``bounce`` row.
+   * - V2
+     - The planned 2.5 ns dead time was shorter than its own chain.
+     - Serious
+     - As W5.
+     - ``dead_time``.
+   * - V3
+     - A search with the output held misses VC by 0.6 to 2 mV.
+     - Serious
+     - Trials with the real capacitor follow the held ones.
+     - ``settle_vc_mv`` of every converter bench.
+   * - V4
+     - CI would take 60 to 65 minutes.
+     - Serious
+     - Each window opens right after the search.
+     - The CI wall time in the README.

@@ -7,10 +7,17 @@ import waveform
 from waveform import MeasureError
 
 NAME = "bounce"
+MIN_BOUNCE = 1e-3
+CURRENT_MATCH = 5e-3
+
+
+def mean(time, values, begin, end):
+    return waveform.integral(time, values, begin, end) / (end - begin)
 
 
 def ground_bounce(columns, start, label):
-    """Peak-to-peak on-chip ground over whole CLK cycles in which every segment turns on."""
+    """Peak-to-peak on-chip ground and mean inductor current over whole CLK cycles in which
+    every segment turns on."""
     time = columns["time"]
     waveform.check_window(time, start)
     edges = waveform.clock_edges(time, columns["clk"])
@@ -29,21 +36,41 @@ def ground_bounce(columns, start, label):
             if not ((turn_on >= edges[n]) & (turn_on < edges[n + 1])).any():
                 raise MeasureError(f"{label}: {side}{k} does not turn on in the cycle at {edges[n]:g} s")
 
-    bounce = waveform.peak_to_peak(time, columns["vss"], edges[0], edges[-1])
-    waveform.log(NAME, f"{label}: {edges.size - 1} cycles from {edges[0]:g} s, "
+    # read the ground and the inductor current
+    first, last = edges[0], edges[-1]
+    middle = edges[(edges.size - 1) // 2]
+    bounce = waveform.peak_to_peak(time, columns["vss"], first, last)
+    current = mean(time, columns["il"], first, last)
+    waveform.log(NAME, f"{label}: {edges.size - 1} cycles from {first:g} s, "
                        f"ground {bounce * 1e3:.2f} mV peak to peak")
-    return bounce
+    waveform.log(NAME, f"{label}: inductor {current * 1e3:.2f} mA, "
+                       f"{mean(time, columns['il'], first, middle) * 1e3:.2f} mA before {middle:g} s "
+                       f"and {mean(time, columns['il'], middle, last) * 1e3:.2f} mA after it")
+
+    # A real stage moves the on-chip ground by tens of mV, so a still ground means that vss
+    # is not the on-chip node or that nothing switches, and the ratio would read 0.
+    if bounce < MIN_BOUNCE:
+        raise MeasureError(f"{label}: the on-chip ground moves by {bounce * 1e3:.3g} mV, "
+                           f"less than {MIN_BOUNCE * 1e3:g} mV")
+    return bounce, current
 
 
 def measure(product, reference, start):
-    product_bounce = ground_bounce(product, start, "product")
-    reference_bounce = ground_bounce(reference, start, "reference")
-    if reference_bounce <= 0.0:
-        raise MeasureError("reference: the on-chip ground does not move")
+    product_bounce, product_current = ground_bounce(product, start, "product")
+    reference_bounce, reference_current = ground_bounce(reference, start, "reference")
+
+    # compare the stages at one load
+    difference = product_current - reference_current
+    if abs(difference) > CURRENT_MATCH:
+        raise MeasureError(f"the mean inductor currents differ by {difference * 1e3:.2f} mA "
+                           f"(product {product_current * 1e3:.2f} mA, reference "
+                           f"{reference_current * 1e3:.2f} mA), more than {CURRENT_MATCH * 1e3:g} mA")
     return {
         "ratio_pct": 100.0 * product_bounce / reference_bounce,
         "product_mv": product_bounce * 1e3,
         "reference_mv": reference_bounce * 1e3,
+        "il_product_ma": product_current * 1e3,
+        "il_reference_ma": reference_current * 1e3,
     }
 
 
@@ -54,7 +81,7 @@ def main(argv):
     parser.add_argument("--start", type=float, default=0.0, help="window start in seconds")
     options = parser.parse_args(argv)
 
-    vectors = ["clk"] + waveform.gate_vectors()
+    vectors = ["clk", "il"] + waveform.gate_vectors()
     loaded = []
     for default, given in (("bounce_product.txt", options.product), ("bounce_reference.txt", options.reference)):
         path = waveform.data_path(default, given)

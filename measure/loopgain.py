@@ -74,6 +74,7 @@ def measure(columns, start, period, cycles, frequencies, output_capacitance):
     # part of the window would pick up the tones.
     drift_ma = output_capacitance * (waveform.value_at(time, columns["vout"], end)
                                      - waveform.value_at(time, columns["vout"], start)) / (end - start) * 1e3
+    waveform.log(NAME, f"output drift {drift_ma:.4f} mA through the output capacitor")
     if abs(drift_ma) > DRIFT_LIMIT_MA:
         raise MeasureError(f"the output has not settled: it moves by {drift_ma:.3f} mA through the "
                            f"output capacitor, more than {DRIFT_LIMIT_MA} mA")
@@ -96,7 +97,7 @@ def measure(columns, start, period, cycles, frequencies, output_capacitance):
     for frequency, margin in found:
         waveform.log(NAME, f"|T| = 1 at {frequency / 1e3:.1f} kHz, phase margin {margin:.2f} deg")
     frequency, margin = min(found, key=lambda item: item[1])
-    return {"pm_deg": margin, "fc_khz": frequency / 1e3}
+    return {"pm_deg": margin, "fc_khz": frequency / 1e3, "drift_ma": drift_ma}
 
 
 def tone_list(text):

@@ -19,6 +19,10 @@ xseg2 VIN VSS LX HS_PU2 HS_PD2 LS_PU2 LS_PD2 HS_G2 LS_G2 HS_PD0 LS_PU0 power_seg
 xseg3 VIN VSS LX HS_PU3 HS_PD3 LS_PU3 LS_PD3 HS_G3 LS_G3 HS_PD0 LS_PU0 power_segment
 xseg4 VIN VSS LX HS_PU4 HS_PD4 LS_PU4 LS_PD4 HS_G4 LS_G4 HS_PD0 LS_PU0 power_segment
 xdecap VIN VSS decap
+
+* estimated wire loads: hold lines run over all five segments, about 1 mm each
+chold_hs HS_PD0 VSS 200f
+chold_ls LS_PU0 VSS 200f
 .ends
 
 * controller on AVIN, switching stage on VIN, one ground
@@ -31,4 +35,11 @@ xcomp AVIN VSS VSENSE FB VC RANGE compensator
 xramp AVIN VSS CLK RAMP RST IB_RAMP ramp
 xcmp AVIN VSS RAMP VC CMP IB_CMP comparator
 xps VIN VSS LX CMP RST IB_DLY power_stage
+
+* estimated wire loads: controller to switching stage about 300 um, inside the controller about 150 um
+ccmp CMP VSS 60f
+crst RST VSS 60f
+cdly IB_DLY VSS 60f
+cvc VC VSS 30f
+cramp RAMP VSS 30f
 .ends

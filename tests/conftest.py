@@ -147,18 +147,20 @@ def bump(center, height, width=1 * NS):
     return [(center - width, 0.0), (center, height), (center + width, 0.0)]
 
 
-def converter(schedule, end, edges=(), ground=()):
+def converter(schedule, end, edges=(), ground=(), extra=None):
     """wrdata columns of a power stage with on-chip rails and, if edges are given, CLK.
 
     schedule maps (side, segment) to (on, off) intervals of the 0.5 V gate-drive crossings,
-    ground lists (time, height) bumps on the on-chip ground.
+    ground lists (time, height) bumps on the on-chip ground, and extra maps more vector
+    names to their corners.
     """
+    extra = extra or {}
     drives = {key: drive_points(schedule.get(key, []), end, VIN_CHIP)
               for key in [(side, k) for side in ("hs", "ls") for k in range(SEGMENTS)]}
     ground_points = [(0.0, 0.0), (end, 0.0)] + [point for center, height in ground
                                                  for point in bump(center, height)]
     clock = clock_points(edges, end) if len(edges) else [(0.0, 0.0), (end, 0.0)]
-    times = grid(*drives.values(), ground_points, clock, end=end)
+    times = grid(*drives.values(), ground_points, clock, *extra.values(), end=end)
     vin = np.full(times.size, VIN_CHIP)
     gnd = GND_CHIP + sample(ground_points, times)
     columns = {"time": times, "clk": sample(clock, times), "vin": vin, "vss": gnd}
@@ -166,6 +168,8 @@ def converter(schedule, end, edges=(), ground=()):
         columns[f"hs{k}"] = vin - sample(drives[("hs", k)], times)
     for k in range(SEGMENTS):
         columns[f"ls{k}"] = gnd + sample(drives[("ls", k)], times)
+    for name, points in extra.items():
+        columns[name] = sample(points, times)
     return columns
 
 

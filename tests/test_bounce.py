@@ -3,26 +3,48 @@
 import numpy as np
 import pytest
 
-from conftest import NS, converter, fails, passes, staggered
+from conftest import NS, PERIOD, converter, fails, passes, staggered
 
 CYCLES = 5
 PRODUCT = [0.020, 0.030, 0.025, 0.022, 0.028]
 REFERENCE = [0.060, 0.080, 0.070, 0.075, 0.065]
 OUTSIDE = 0.150
+PRODUCT_CURRENT = (0.050, 0.150)
+REFERENCE_CURRENT = (0.048, 0.146)
+CURRENT_OUTSIDE = 0.300
 
 
-def write(case, name, heights, step=1 * NS, overrides=None, edges=None, dead=False):
+def inductor_points(edges, end, valley, peak):
+    """Triangle from valley at each CLK edge to peak half a period later, CURRENT_OUTSIDE elsewhere."""
+    points = [(0.0, CURRENT_OUTSIDE), (edges[0] - 20 * NS, CURRENT_OUTSIDE)]
+    points += [(instant + offset, level) for instant in edges[:-1]
+               for offset, level in ((0.0, valley), (PERIOD / 2, peak))]
+    return points + [(edges[-1], valley), (edges[-1] + 20 * NS, CURRENT_OUTSIDE), (end, CURRENT_OUTSIDE)]
+
+
+def write(case, name, heights, step=1 * NS, overrides=None, edges=None, dead=False, current=PRODUCT_CURRENT):
     """One bench file with a bounce pair per cycle and larger bounce outside the window."""
     schedule, natural = staggered(CYCLES, step=step, overrides=overrides)
     edges = natural if edges is None else edges
+    end = natural[-1] + 200 * NS
     ground = [(natural[0] - 50 * NS, OUTSIDE), (natural[-1] + 100 * NS, -OUTSIDE)]
     for n, height in enumerate(heights):
         ground += [(natural[n] + 20 * NS, height), (natural[n] + 255 * NS, -0.5 * height)]
     if dead:
         schedule = {("ls", k): [(None, None)] for k in range(5)}
-    columns = converter(schedule, natural[-1] + 200 * NS, edges=edges, ground=ground)
+    inductor = inductor_points(natural, end, *current)
+    columns = converter(schedule, end, edges=edges, ground=ground, extra={"il": inductor})
     case.write(name, columns)
     return columns, natural
+
+
+def write_pair(case, product=PRODUCT, reference=REFERENCE, **reference_options):
+    """Product and reference files with the usual bounce and currents."""
+    _, edges = write(case, "bounce_product.txt", product)
+    options = dict(step=0.0, current=REFERENCE_CURRENT)
+    options.update(reference_options)
+    write(case, "bounce_reference.txt", reference, **options)
+    return edges
 
 
 def peak_to_peak(columns, begin, end):
@@ -34,7 +56,7 @@ def peak_to_peak(columns, begin, end):
 def test_known_ratio(case, order):
     product, reference = (PRODUCT, REFERENCE) if order == "smaller_product" else (REFERENCE, PRODUCT)
     product_columns, edges = write(case, "bounce_product.txt", product)
-    reference_columns, _ = write(case, "bounce_reference.txt", reference, step=0.0)
+    reference_columns, _ = write(case, "bounce_reference.txt", reference, step=0.0, current=REFERENCE_CURRENT)
     start = edges[0] - 10 * NS
     expected = 100 * peak_to_peak(product_columns, edges[0], edges[-1]) / \
         peak_to_peak(reference_columns, edges[0], edges[-1])
@@ -42,11 +64,16 @@ def test_known_ratio(case, order):
     found = passes(case.run("bounce", "--start", f"{start:.10e}"))
     assert found["ratio_pct"] == pytest.approx(expected, rel=1e-4)
     assert found["product_mv"] == pytest.approx(1500 * max(product), rel=1e-4)
+    assert found["reference_mv"] == pytest.approx(1500 * max(reference), rel=1e-4)
+
+    # the triangles average to the middle of valley and peak over whole cycles only
+    assert found["il_product_ma"] == pytest.approx(100.0, abs=1e-3)
+    assert found["il_reference_ma"] == pytest.approx(97.0, abs=1e-3)
 
 
 def test_named_files(case):
     write(case, "product.txt", PRODUCT)
-    write(case, "reference.txt", REFERENCE, step=0.0)
+    write(case, "reference.txt", REFERENCE, step=0.0, current=REFERENCE_CURRENT)
     found = passes(case.run("bounce", "--product", "product.txt", "--reference", "reference.txt",
                             "--start", "0"))
     assert found["ratio_pct"] == pytest.approx(100 * max(PRODUCT) / max(REFERENCE), rel=1e-4)
@@ -65,16 +92,62 @@ def test_skipped_segment_fails(case):
     fails(case.run("bounce"), "hs3")
 
 
+def test_skipped_low_side_fails(case):
+    """The low-side interval tagged 3 is the one that turns on in cycle 2."""
+    write(case, "bounce_product.txt", PRODUCT, overrides={("ls", 2, 3): None})
+    write(case, "bounce_reference.txt", REFERENCE, step=0.0, current=REFERENCE_CURRENT)
+    fails(case.run("bounce"), "product: ls2 does not turn on")
+
+
+@pytest.mark.parametrize("still", ["product", "reference"])
+@pytest.mark.parametrize("height", [0.0, 0.0005], ids=["flat", "under_1mv"])
+def test_still_ground_fails(case, still, height):
+    quiet = [height] * CYCLES
+    write_pair(case, product=quiet if still == "product" else PRODUCT,
+               reference=quiet if still == "reference" else REFERENCE)
+    fails(case.run("bounce"), f"{still}: the on-chip ground moves")
+
+
+def test_small_ground_passes(case):
+    write_pair(case, product=[0.001] * CYCLES)
+    found = passes(case.run("bounce"))
+    assert found["product_mv"] == pytest.approx(1.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("current", [(0.056, 0.156), (0.044, 0.144), (-0.050, -0.150)],
+                         ids=["reference_higher", "reference_lower", "reference_reversed"])
+def test_unequal_currents_fail(case, current):
+    write_pair(case, current=current)
+    fails(case.run("bounce"), "inductor currents differ")
+
+
+def test_equal_currents_in_the_other_order(case):
+    write(case, "bounce_product.txt", PRODUCT, current=REFERENCE_CURRENT)
+    write(case, "bounce_reference.txt", REFERENCE, step=0.0, current=(0.0515, 0.1515))
+    found = passes(case.run("bounce"))
+    assert found["il_product_ma"] == pytest.approx(97.0, abs=1e-3)
+    assert found["il_reference_ma"] == pytest.approx(101.5, abs=1e-3)
+
+
 def test_missing_clock_edge_fails(case):
     _, edges = write(case, "bounce_product.txt", PRODUCT)
     write(case, "bounce_product.txt", PRODUCT, edges=np.delete(edges, 2))
-    write(case, "bounce_reference.txt", REFERENCE, step=0.0)
+    write(case, "bounce_reference.txt", REFERENCE, step=0.0, current=REFERENCE_CURRENT)
     fails(case.run("bounce"), "CLK edge")
 
 
 def test_missing_file_fails(case):
     write(case, "bounce_product.txt", PRODUCT)
     fails(case.run("bounce"), "bounce_reference.txt")
+
+
+@pytest.mark.parametrize("name", ["bounce_product.txt", "bounce_reference.txt"])
+def test_missing_current_fails(case, name):
+    write_pair(case)
+    columns, _ = write(case, name, PRODUCT)
+    del columns["il"]
+    case.write(name, columns)
+    fails(case.run("bounce"), f"{name}: missing vector(s) il")
 
 
 def test_missing_vector_fails(case):

@@ -22,6 +22,9 @@ LOAD = 0.1
 BATTERY_HIGH, BATTERY_LOW, BATTERY_SPLIT = 0.16, 0.005, 175 * NS
 EDGE = 1e-12
 
+# the lossless ripple from 3.6 V to 1.81 V is 450 mA
+IL_RIPPLE = 0.45
+
 
 def pulses(high, low, split):
     """Corners of a current that is high for split after every CLK edge and low otherwise."""
@@ -31,15 +34,24 @@ def pulses(high, low, split):
     return points + [(END, low)]
 
 
-def bench(vout_level=1.81, vout_slope_ma=0.3, vcin_rise=2e-3, il_rise=0.1, vdecap_rise=0.05):
-    """Steady-state columns whose stored energies change linearly over the run."""
+def bench(vout_level=1.81, vout_slope_ma=0.3, vcin_rise=2e-3, il_rise=-0.1, vdecap_rise=0.05,
+          il_ripple=IL_RIPPLE, il_offset=0.0):
+    """Steady-state columns whose stored energies change linearly over the run.
+
+    The inductor current ripples by il_ripple and, over the window, carries the load and the
+    output capacitor's drift current plus il_offset.
+    """
     ramp = lambda rise: rise / (EDGES[-1] - EDGES[0])
     battery = pulses(BATTERY_HIGH, BATTERY_LOW, BATTERY_SPLIT)
     avin = pulses(500e-6, 300e-6, 50 * NS)
     ripple = [(0.0, -0.004)] + [(instant + offset, level) for instant in EDGES
                                 for offset, level in ((0.0, -0.004), (PERIOD / 2, 0.004))] + [(END, 0.0)]
-    inductor = [(0.0, 0.1)] + [(instant + offset, level) for instant in EDGES
-                               for offset, level in ((0.0, 0.1), (0.6 * PERIOD, 0.35))] + [(END, 0.1)]
+
+    # centre the triangle so that it balances the charge on the output over the window
+    il_mean = LOAD + vout_slope_ma * 1e-3 + il_offset - ramp(il_rise) * (0.5 * sum(WINDOW) - EDGES[0])
+    valley, peak = il_mean - 0.5 * il_ripple, il_mean + 0.5 * il_ripple
+    inductor = [(0.0, valley)] + [(instant + offset, level) for instant in EDGES
+                                  for offset, level in ((0.0, valley), (0.6 * PERIOD, peak))] + [(END, valley)]
     clock = clock_points(EDGES, END)
     times = grid(battery, avin, ripple, inductor, clock, end=END)
 
@@ -109,6 +121,64 @@ def test_dead_circuit_fails(case):
     columns["vout"] = 1.8 - LOAD / COUT * columns["time"]
     case.write("steady.txt", columns)
     fails(case.run("efficiency", *ARGUMENTS), "settled")
+
+
+@pytest.mark.parametrize("il_ripple", [0.25, 0.20, 0.0], ids=["above_half", "under_half", "flat"])
+def test_inductor_ripple(case, il_ripple):
+    """The ripple must reach half of the lossless 450 mA in every cycle."""
+    columns = bench(il_ripple=il_ripple)
+    case.write("steady.txt", columns)
+    result = case.run("efficiency", *ARGUMENTS)
+    if il_ripple > 0.225:
+        assert passes(result)["eff_pct"] == pytest.approx(expected(columns)[0]["eff_pct"], rel=1e-5)
+    else:
+        fails(result, "does not switch")
+
+
+@pytest.mark.parametrize("cycle", [1, 4, 7], ids=["first", "middle", "last"])
+def test_one_flat_cycle_fails(case, cycle):
+    columns = bench()
+    bounds = EDGES[cycle:cycle + 2]
+    inside = (columns["time"] >= bounds[0]) & (columns["time"] <= bounds[1])
+    ends = np.interp(bounds, columns["time"], columns["il"])
+    columns["il"][inside] = np.interp(columns["time"][inside], bounds, ends)
+    case.write("steady.txt", columns)
+    fails(case.run("efficiency", *ARGUMENTS), f"in the cycle at {bounds[0]:g} s")
+
+
+@pytest.mark.parametrize("offset_ma,carries", [(0.5, True), (-0.5, True), (1.5, False), (-1.5, False)])
+def test_inductor_carries_the_load(case, offset_ma, carries):
+    columns = bench(il_offset=offset_ma * 1e-3)
+    case.write("steady.txt", columns)
+    result = case.run("efficiency", *ARGUMENTS)
+    if carries:
+        assert passes(result)["eff_pct"] == pytest.approx(expected(columns)[0]["eff_pct"], rel=1e-5)
+        assert f"unaccounted {offset_ma:.4f} mA" in result.stderr
+    else:
+        fails(result, "does not carry the load")
+
+
+def test_held_output_fails(case):
+    """A switching stage that brings no current while the output is held at its target."""
+    columns = bench(vout_slope_ma=0.0, il_offset=-LOAD)
+    case.write("steady.txt", columns)
+    fails(case.run("efficiency", *ARGUMENTS), "does not carry the load")
+
+
+def test_stuck_output_fails(case):
+    """No switching, the output held at its target and the battery feeding the controller alone."""
+    columns = bench(vout_slope_ma=0.0, il_rise=0.0, il_ripple=0.0, il_offset=-LOAD)
+    columns["vout"] = np.full(columns["time"].size, TARGET)
+    columns["ibat"] = columns["iavin"].copy()
+    case.write("steady.txt", columns)
+    fails(case.run("efficiency", *ARGUMENTS), "does not switch")
+
+
+def test_more_out_than_in_fails(case):
+    columns = bench()
+    columns["ibat"] = 0.5 * columns["ibat"]
+    case.write("steady.txt", columns)
+    fails(case.run("efficiency", *ARGUMENTS), "held by something else")
 
 
 def test_reversed_battery_current_fails(case):

@@ -79,6 +79,41 @@ def test_phase_past_180_reads_negative(case):
     assert passes(case.run("loopgain", *ARGUMENTS))["pm_deg"] == pytest.approx(margin, abs=0.01)
 
 
+@pytest.mark.parametrize("phase,sign", [
+    ([-120, -140, -165, -195, -215], 1),
+    ([-130, -150, -178, -210, -225], -1),
+    ([-140, -160, -172, -188, -200], 1),
+], ids=["margin_positive", "margin_negative", "margin_small"])
+def test_phase_unwrapped_across_180(case, phase, sign):
+    """The crossover lies between two tones whose phases read as +/-180 apart without unwrapping."""
+    magnitude = [4.0, 2.0, 1.1, 0.5, 0.3]
+    write(case, magnitude, phase)
+    [(frequency, margin)] = expected_crossings(magnitude, phase)
+    assert phase[2] > -180 > phase[3]
+    assert np.sign(margin) == sign and abs(margin) > 1.0
+    found = passes(case.run("loopgain", *ARGUMENTS))
+    assert found["pm_deg"] == pytest.approx(margin, abs=0.01)
+    assert found["fc_khz"] == pytest.approx(frequency / 1e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("drift_ma", [0.3, -0.3])
+def test_small_drift_passes(case, drift_ma):
+    magnitude, phase = [4.0, 2.0, 1.3, 0.7, 0.4], [-100, -112, -121, -136, -152]
+    write(case, magnitude, phase, drift=drift_ma * 1e-3)
+    [(_, margin)] = expected_crossings(magnitude, phase)
+    found = passes(case.run("loopgain", *ARGUMENTS))
+    assert found["drift_ma"] == pytest.approx(drift_ma, abs=1e-3)
+
+    # the ramp leaks a little into the transform
+    assert found["pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
+@pytest.mark.parametrize("drift_ma", [0.6, -0.6])
+def test_drift_fails(case, drift_ma):
+    write(case, [4.0, 2.0, 1.3, 0.7, 0.4], [-100, -112, -121, -136, -152], drift=drift_ma * 1e-3)
+    fails(case.run("loopgain", *ARGUMENTS), "settled")
+
+
 @pytest.mark.parametrize("magnitude", [[9.0, 6.0, 4.0, 2.0, 1.2], [0.9, 0.6, 0.4, 0.2, 0.1]],
                          ids=["above", "below"])
 def test_unbracketed_crossover_fails(case, magnitude):

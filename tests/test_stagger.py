@@ -41,6 +41,34 @@ def test_order_fault(case, side, which):
     assert passes(case.run("stagger"))["stagger_faults"] == 1
 
 
+def near_clock_edge(side, segment, offset):
+    """Overrides that move one turn-off of cycle 2 to offset from a CLK edge: a low-side one
+    against the edge that opens cycle 2, a high-side one against the edge that closes it."""
+    schedule, edges = staggered(CYCLES, step=STEP)
+    on, _ = schedule[(side, segment)][2]
+    edge = edges[2] if side == "ls" else edges[3]
+    return {(side, segment, 2): (on, edge + offset)}
+
+
+@pytest.mark.parametrize("side,segment,offset,cycles", [
+    ("ls", 0, 0.1 * NS, []),
+    ("ls", 0, -0.1 * NS, [1, 2]),
+    ("hs", 4, -0.1 * NS, []),
+    ("hs", 4, 0.1 * NS, [2, 3]),
+], ids=["ls0_off_after_opening_edge", "ls0_off_before_opening_edge",
+        "hs4_off_before_closing_edge", "hs4_off_after_closing_edge"])
+def test_edge_near_clock_edge(case, side, segment, offset, cycles):
+    """An edge just before a CLK edge belongs to the cycle that ends there, which then has two of
+    it while the next has none."""
+    _, edges = write(case, overrides=near_clock_edge(side, segment, offset))
+    result = case.run("stagger")
+    assert passes(result)["stagger_faults"] == len(cycles)
+    faulted = [line for line in result.stderr.splitlines() if "cycle at" in line]
+    assert len(faulted) == len(cycles), result.stderr
+    for line, n in zip(faulted, cycles):
+        assert f"cycle at {edges[n]:g} s: {side.upper()} turn-off count" in line
+
+
 def test_missing_segment_fault(case):
     write(case, overrides={("hs", 4, 3): None})
     assert passes(case.run("stagger"))["stagger_faults"] == 1

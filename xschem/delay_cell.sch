@@ -13,7 +13,7 @@ C {ipin.sym} -200 160 0 0 {name=p4 lab=PB}
 C {ipin.sym} -200 200 0 0 {name=p5 lab=NB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=M1
 L=2
-W=8
+W=8.5
 nf=1
 mult=1
 model=pfet_g5v0d10v5
@@ -22,7 +22,7 @@ C {lab_pin.sym} 220 30 2 0 {name=l0 lab=N1}
 C {lab_pin.sym} 180 0 0 0 {name=l1 lab=PB}
 C {lab_pin.sym} 220 -30 2 0 {name=l2 lab=VIN}
 C {lab_pin.sym} 220 0 2 0 {name=l3 lab=VIN}
-T {starving source, 4x the bias diode, about 40 uA} 140 -110 0 0 0.25 0.25 {}
+T {starving source, 4.25 times the bias diode, about 42 uA at tt} 140 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 0 0 0 {name=M2
 L=0.5
 W=2
@@ -47,7 +47,7 @@ C {lab_pin.sym} 1060 30 2 0 {name=l10 lab=N2}
 C {lab_pin.sym} 1060 0 2 0 {name=l11 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 0 0 0 {name=M4
 L=2
-W=4
+W=4.35
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -56,19 +56,19 @@ C {lab_pin.sym} 1480 -30 2 0 {name=l12 lab=N2}
 C {lab_pin.sym} 1440 0 0 0 {name=l13 lab=NB}
 C {lab_pin.sym} 1480 30 2 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 1480 0 2 0 {name=l15 lab=VSS}
-T {starving sink, 4x the bias diode} 1400 -110 0 0 0.25 0.25 {}
+T {starving sink, 4.35 times its diode (about 43 uA at tt), set against the source so that rising and falling taps both step 1.0 ns at tt} 1400 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 0 0 0 {name=C1
 model=cap_mim_m3_1
-W=3
-L=3
+W=1.8
+L=1.8
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 1880 -30 2 0 {name=l16 lab=X}
 C {lab_pin.sym} 1880 30 2 0 {name=l17 lab=VSS}
-T {timing capacitor, 1 ns to half of VIN at 40 uA with the gate load} 1820 -110 0 0 0.25 0.25 {}
+T {timing capacitor, sized with the restoring inverter's gate for 1.0 ns at tt} 1820 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 0 0 0 {name=M5
 L=0.5
-W=1
+W=3
 nf=1
 mult=1
 model=nfet_g5v0d10v5
@@ -77,10 +77,10 @@ C {lab_pin.sym} 2320 -30 2 0 {name=l18 lab=OUT}
 C {lab_pin.sym} 2280 0 0 0 {name=l19 lab=X}
 C {lab_pin.sym} 2320 30 2 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 2320 0 2 0 {name=l21 lab=VSS}
-T {restoring inverter} 2240 -110 0 0 0.25 0.25 {}
+T {restoring inverter, three times the minimum so that its fast edge turns the next cell's switch on in time at 2.7 V and the tap and interlock loads move a step by under 5 %} 2240 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 300 0 0 {name=M6
 L=0.5
-W=2
+W=6
 nf=1
 mult=1
 model=pfet_g5v0d10v5

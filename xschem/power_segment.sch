@@ -66,8 +66,8 @@ C {lab_pin.sym} 1480 0 2 0 {name=l15 lab=VSS}
 T {high-side turn-on, strong} 1400 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 0 0 0 {name=M5
 L=0.5
-W=80
-nf=8
+W=20
+nf=2
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 1900 30 2 0 {name=l16 lab=LS_GATE}
 C {lab_pin.sym} 1860 0 0 0 {name=l17 lab=LS_PU}
 C {lab_pin.sym} 1900 -30 2 0 {name=l18 lab=VIN}
 C {lab_pin.sym} 1900 0 2 0 {name=l19 lab=VIN}
-T {low-side turn-on, strong} 1820 -110 0 0 0.25 0.25 {}
+T {low-side turn-on, kept soft. After a short pulse the inductor current is negative and this edge pulls LX down from VIN, which drags the off high-side gates down through Cgd. At 80 um LX fell in under 1 ns and the high-side drive reached 0.63 V at ff_hot, at 20 um it stays near 0.36 V.} 1820 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 0 0 0 {name=M6
 L=0.5
 W=10

@@ -1,0 +1,62 @@
+Settling search of the converter benches
+========================================
+
+Failure
+-------
+
+The converter benches started from VC = 0.3 V + (VOUT + 0.072 V)/5, which
+holds at tt and 1.8 V only, and settled for 4 us before their windows. At
+ss_cold and ff_hot, in the 1.0 V range and for most mismatch samples, the output
+was still moving in the window by 2 to 117 mA through the output capacitor, and
+the 0.5 mA rule voided the runs. The slow pole at the Type-3 zero on the output
+filter's pole decays with 10 to 16 us, so no affordable lead-in removes a wrong
+start.
+
+Fix
+---
+
+``bench/settle.spice`` searches the steady state before the window. Each trial
+starts from the held operating point at a CLK edge and runs six cycles with the
+output capacitor made 1 F. VC is moved until the current that the inductor
+settles to, extrapolated from its valleys at the last CLK edges, equals the
+load. Far from the answer the charge balance on LX gives the step instead. The
+amplifier's settled FB, scaled by the divider ratio read at the operating
+point, gives the output that the loop regulates to. Trials with the real 20 uF
+capacitor then correct VC alone, and start the capacitor at its CLK-edge value
+rather than its mean. The search prints its trials and its last steps
+(``settle_trials``, ``settle_vc_mv``, ``settle_vout_mv``), and a search that
+runs out of trials stops the run before any data is written, so its figures
+fail.
+
+What the waveforms showed
+-------------------------
+
+The runs below are held trials of ``steady_1v8`` at tt, simulated by hand from
+the deck that ``signoff sim signoff/roundstep_buck.toml steady_1v8 --corner tt``
+writes, with the control block replaced by one transient of 3 or 4 us.
+
+- With the amplifier's first stage pinned at 0.8 V, VC and FB were kicked by
+  120 mV and 74 mV in the first 5 ns, and took two cycles to recover. Pinned at
+  its measured mean (0.9607 V), with the inductor at its measured valley, the
+  kick was gone and the per-cycle means of VC moved by under 0.1 mV from the
+  second cycle on. Each trial carries both to the next.
+- With the time step limited to 1 ns, the mean of LX moved by up to 9 mV from
+  one cycle to the next and the inductor's cycle mean wandered by 1 to 2 mA,
+  so no trial could place VC within 1 mV. With the step limited to 0.2 ns, or
+  with reltol at 1e-4, the wander was gone and both runs agreed within 0.1 mA,
+  and the 0.2 ns run took no longer. Every converter bench now limits its step
+  to 0.2 ns.
+- A correction by the charge balance alone, against a fixed stage resistance
+  of 0.3 ohm, stalled at ss_cold, where the valley current is near zero at
+  100 mA and the dead time makes LX depend steeply on the inductor current: the
+  balance stayed at 25 to 32 mV while VC moved by 4 mV a trial. The current's
+  extrapolation, and an extrapolation of steps that shrink by a steady ratio,
+  replace it near the answer.
+- Trials with the real capacitor that started it at its mean kept asking for
+  0.25 to 0.3 mV less VC each time at tt and ff_hot, because the 1.5 mV ripple
+  put the capacitor away from its mean at the CLK edge. They now start it at
+  the edge value read in the trial before.
+
+The restart pins VC and the amplifier's first stage to their means. Pinning
+VC to its value at the CLK edge instead would put the ripple's phase into C2
+(27 pF behind 472 kOhm), which then decays over 13 us.

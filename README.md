@@ -16,7 +16,7 @@ CLK ──────────────────────►│ ram
         └──────┘
 ```
 
-A cycle starts on the rising edge of CLK. The ramp block turns it into a reset pulse RST of about 30 ns that discharges the ramp capacitor to its 0.3 V valley and sets the PWM latch. When RST ends, the high side turns on segment by segment; the comparator trips when the ramp crosses VC and resets the latch, and the high side turns off segment by segment. The low-side line starts only after a sensor on the last high-side gate sees that switch off, plus two delay cells, and the same holds the other way round.
+A cycle starts on the rising edge of CLK. The ramp block turns it into a reset pulse RST of about 30 ns that discharges the ramp capacitor to its 0.3 V valley and sets the PWM latch. When RST ends, the high side turns on segment by segment; the comparator trips when the ramp crosses VC and resets the latch, and the high side turns off segment by segment. The low-side line starts only after a sensor on the last high-side gate sees that switch off; tap 0's own delay cell is the built-in dead time, and the same holds the other way round.
 
 ## Pins
 
@@ -35,35 +35,56 @@ The ground pin is called VSS in the netlists because ngspice treats a node named
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from the CI run `signoff run signoff/roundstep_buck.toml` of this landing (SIGNOFF OPEN). A dash means that the run gave no figure; `signoff/pending` gives the reason for every row that is not met.
+Every figure below comes from the schematic, with estimated wire loads; no layout is drawn yet. The table is written by `doc/results.py` from `build/signoff/roundstep_buck/spec/values.csv` of the run it names.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+<!-- results table: written by doc/results.py, do not edit by hand -->
+
+Figures from `.ci/run on a clean clone of commit beb2f19 (signoff run signoff/roundstep_buck.toml)`; a dash means that the run gave no figure there, and `signoff/pending` gives the reason for every row that is not met.
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| regulates_typical (`steady_1v8.vout_err_pct`) | within 3 % | +0.037 % | not run (tt only) | not run (tt only) | met |
-| staggers_1v8 (`steady_1v8.stagger_faults`) | 0 cycles | 0 | – | – | open: ss_cold and ff_hot not settled |
-| staggers_1v0 (`steady_1v0.stagger_faults`) | 0 cycles | – | – | – | open: not settled |
-| accuracy_1v8 (`steady_1v8.vout_err_pct`) | within 3 % | +0.037 % | – | – | open: ss_cold and ff_hot not settled |
-| accuracy_1v0 (`steady_1v0.vout_err_pct`) | within 3 % | – | – | – | open: not settled |
-| accuracy_mismatch (10 samples, 3 sigma) | within 3 % | 2 of 10 samples settled (+0.44 %, -1.38 %) | | | open: not settled |
-| bounce (`bounce.ratio_pct`) | at most 60 % | 76.8 % | 70.3 % | 75.6 % | open: missed |
-| bounce_stretch | at most 50 % | 76.8 % | 70.3 % | 75.6 % | stretch, missed |
-| dead_time (`deadtime.min_ns`, -20 and 85 C) | at least 1 ns | 6.66 / 6.05 ns | 8.60 / 8.41 ns | 5.25 / 4.99 ns | met |
-| dead_time_mismatch (10 samples) | at least 1 ns | 6.18 to 6.87 ns | | | met |
-| efficiency (`steady_1v8.eff_pct`) | at least 80 % | 84.9 % | – | – | open: ss_cold and ff_hot not settled |
-| efficiency_stretch | at least 90 % | 84.9 % | not run (tt only) | not run (tt only) | stretch, missed |
-| undershoot_1v8 / 1v0 (`loadstep_*.undershoot_mv`) | at most 60 mV | – | – | – | open: not settled before the step |
-| settling_1v8 / 1v0 (`loadstep_*.settle_us`) | at most 40 us | – | – | – | open: not settled before the step |
-| phase_margin_1v8 / 1v0 (`loop_*.pm_deg`) | at least 45 deg | – | – | – | open: not settled in the window |
-| amplifier_stability (`ea_loop.pm_deg`, both ranges) | at least 45 deg | 124.7 deg | 130.1 deg | 120.7 deg | met |
-| bias_startup (`startup.ibias_ua`) | at least 1 uA | 9.24 uA | 6.55 uA | 13.64 uA | met |
-| controller_current (`steady_1v8.iq_ua`) | at most 600 uA | 188 uA | not run (tt only) | not run (tt only) | met |
-| model_agreement (`model.eff_delta_pts`) | at most 2 pts | – | | | open: the model is not built |
+| regulates_typical | at least -3 %, at most 3 % | 0.02229 % | – | – | schematic |
+| staggers_1v8 | at most 0 cycles | 9 cycles | 0 cycles | 9 cycles | schematic |
+| staggers_1v0 | at most 0 cycles | 9 cycles | 0 cycles | 9 cycles | schematic |
+| accuracy_1v8 | at least -3 %, at most 3 % | 0.02229 % | 0.01104 % | 0.04066 % | schematic |
+| accuracy_1v0 | at least -3 %, at most 3 % | 0.05892 % | 0.04645 % | 0.08282 % | schematic |
+| accuracy_mismatch | at least -3 %, at most 3 % | -2.603 to 2.191 % (2 runs) | – | – | schematic |
+| bounce | at most 60 % | 79.73 % | 73.7 % | 85.01 % | schematic |
+| bounce_stretch | at most 50 % (stretch) | 79.73 % | 73.7 % | 85.01 % | schematic |
+| dead_time | at least 1.0 ns | 3.813 to 4.13 ns (4 runs) | 5.843 to 6.582 ns (4 runs) | 3.152 to 3.369 ns (4 runs) | schematic |
+| dead_time_mismatch | at least 1.0 ns | 3.878 to 4.069 ns (20 runs) | – | – | schematic |
+| efficiency | at least 80 % | 85.8 % | 89.71 % | 83.33 % | schematic |
+| efficiency_stretch | at least 90 % (stretch) | 85.8 % | – | – | schematic |
+| undershoot_1v8 | at most 60 mV | 9.992 mV | 8.449 mV | 11.61 mV | schematic |
+| undershoot_1v0 | at most 60 mV | 10.82 mV | 8.466 mV | 12.12 mV | schematic |
+| settling_1v8 | at most 40 us | 0 us | 0 us | 0 us | schematic |
+| settling_1v0 | at most 40 us | 6.5 us | 0 us | 11.5 us | schematic |
+| phase_margin_1v8 | at least 45 deg | – | – | – | – |
+| phase_margin_1v0 | at least 45 deg | – | – | – | – |
+| amplifier_stability | at least 45 deg | 124.7 to 132.5 deg (2 runs) | 130.1 to 137.1 deg (2 runs) | 120.7 to 127.9 deg (2 runs) | schematic |
+| bias_startup | at least 1 uA | 9.236 uA | 6.549 uA | 13.64 uA | schematic |
+| controller_current | at most 600 uA | 190.3 uA | – | – | schematic |
+| model_agreement | at most 2 pts | – | – | – | – |
+| delay_step_min | at least 0.7 ns | 0.8294 to 1.133 ns (2 runs) | 0.8826 to 1.113 ns (2 runs) | 0.7677 to 0.9974 ns (2 runs) | schematic |
+| delay_step_max | at most 1.4 ns | 0.9015 to 1.2 ns (2 runs) | 0.9659 to 1.271 ns (2 runs) | 0.8278 to 1.159 ns (2 runs) | schematic |
 
-The converter benches start from a VC that is right at tt and 1.8 V only. Elsewhere the output is still settling in the measured window, and the settling rule (C dVout/dt at most 0.5 mA) voids the run, so those benches print no figure yet. At tt the steady stage staggers its five segments 5.5 ns from first to last, and the least dead time is 5.0 ns at ff_hot and 85 C.
+<!-- end of results table -->
 
-## Simulation time
+The phase-margin rows print no value because ff_hot gave none; tt and ss_cold gave 120.5 and 92.3 degrees (1.8 V) and 114.8 and 94.0 degrees (1.0 V), as `signoff/pending` records. The accuracy_mismatch cell is the mean minus and plus three sigma over 10 samples.
 
-In the CI run above, the whole converter simulated at about 25 CPU seconds per simulated microsecond (`steady_1v8` at tt, 13 us in 320 s, one ngspice thread each, eight runs at a time), and the switching stage alone at about 14 (`deadtime` at tt and 85 C, 4 us in 54 s). The whole CI took 36 minutes of wall time and 262 CPU minutes; the longest run was `loop_1v8` at tt, 779 s. Every converter bench runs a 4 us run that settles the loop, then its measured run from the state at a CLK edge. The steady window is 4 to 9 us, the load step comes at 3 us of a 23 us run, and the loop window is 25 us (50 periods) after 1 us.
+## Bench start and simulation time
+
+Every converter bench finds its own steady state before its window, with `bench/settle.spice`. Each trial starts from an operating point solved at a CLK edge with the output capacitor, VC, the amplifier's first stage, the ramp, the latches and the inductor's valley current held, and runs six cycles. Held trials make the output capacitor 1 F and move VC until the inductor current settles on the load, and set the output from the amplifier's settled FB. Trials with the real capacitor then correct VC by the output's charging current. The search stops when a step is under 0.2 mV, or fails the run after six held and four real trials. `bounce` stops once a held trial moves VC by under 1 mV, because its two converters cost about five times one converter (`doc/failure_bounce_time.rst`). Each run prints `settle_trials`, `settle_vc_mv` and `settle_vout_mv`, and its post script prints the drift through the output capacitor over the window, which must stay within 0.5 mA. Windows open 2 us after the restart: the steady window runs from 2 to 7 us and the bounce window from 2 to 5 us, the load step comes at 4 us of a 24 us run, and the loop window is the 25 us (50 periods) from 2 us. The time step is limited to 0.2 ns; with 1 ns the mean of LX moved by up to 9 mV from one cycle to the next (`doc/failure_settling_search.rst`).
+
+In a run of `.ci/run` on a clean clone of commit beb2f19 (`signoff run signoff/roundstep_buck.toml` inside it, eight runs at a time, one ngspice thread each) a steady run took 12 to 16 minutes (`steady_1v8` at tt: seven trials of 3 us and a 7 us window, about 28 us), a bounce run 23 to 27 minutes (it searched to 0.2 mV then, 1 mV now), a load-step run 18 to 22 minutes, a loop run about 22 minutes and a dead-time run about 7 minutes. The whole CI took 96 minutes of wall time and 686 CPU minutes, and ended SIGNOFF OPEN. That is over the 30 minutes that CI aims at, and the search is the reason: it simulates about 21 us before every window.
+
+The bounce ratio of that run, with each stage's on-chip ground peak to peak:
+
+| Corner | Product | Reference | Ratio | Mean inductor current, product / reference |
+|---|---|---|---|---|
+| tt | 291 mV | 366 mV | 79.7 % | 104.0 / 104.1 mA |
+| ss_cold | 184 mV | 249 mV | 73.7 % | 102.2 / 102.3 mA |
+| ff_hot | 358 mV | 421 mV | 85.0 % | 104.6 / 104.7 mA |
 
 ## Running it
 
@@ -76,7 +97,7 @@ Test the measurement code with
 
     python3 -m pytest -q tests
 
-and run everything that CI runs with `make check` (or `.ci/run`).
+and run everything that CI runs with `make check` (or `.ci/run`). After a run, `make results` writes the table above from its figures.
 
 ## Files
 
@@ -88,4 +109,4 @@ and run everything that CI runs with `make check` (or `.ci/run`).
 | `measure/` | Python measurements run after the decks (dead time, stagger, bounce, efficiency, load step, loop gain) |
 | `tests/` | pytest tests of the measurements |
 | `signoff/` | the sign-off configuration, the copy of the specification's limits and `pending` |
-| `doc/` | the design review table and the design failure notes |
+| `doc/` | the design review table, the design failure notes and `results.py`, which writes the results table |
