@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --preinit 'set top_is_subckt 1' --tcl 'set undo_type memory'
 CONFIG := signoff/roundstep_buck.toml
 
-.PHONY: all netlists sim test check results clean
+.PHONY: all netlists sim test check results datasheet clean
 
 all: netlists
 
@@ -36,6 +36,12 @@ check: netlists test
 # write the README's results table from the last signoff run
 results:
 	python3 doc/results.py build/signoff/roundstep_buck/spec/values.csv \
+	  --limits signoff/roundstep_buck.limits.toml --limits $(CONFIG) \
+	  --run "signoff run $(CONFIG)"
+
+# write the datasheet's tables and plots from the last signoff run
+datasheet:
+	python3 doc/datasheet.py build/signoff/roundstep_buck/spec \
 	  --limits signoff/roundstep_buck.limits.toml --limits $(CONFIG) \
 	  --run "signoff run $(CONFIG)"
 

@@ -90,11 +90,10 @@ xref vin_r avin_r vss_r lx_r vout_r ref_r clk_r range_r roundstep_buck_reference
 .control
 set units = ( 1 2 )
 set real_trials = 0
-set tolerance = 1e-3
 .endc
 .include settle.spice
 .control
-tran 100p 5u 0 0.2n
+tran 100p 5u 0 $max_step
 .endc
 
 * measures

@@ -164,18 +164,13 @@ linearize v(vin) v(vss) i(v.xboard.vil) v(xps.hs_g0) v(xps.hs_g1) v(xps.hs_g2) v
 + v(xps.ls_g0) v(xps.ls_g1) v(xps.ls_g2) v(xps.ls_g3) v(xps.ls_g4)
 set plot_high = $curplot
 
-* 1.0 V: the same
+* 1.0 V: trim the on-time, and keep the recovery trips of the 1.8 V pairs
+* The pairs of both ranges drift alike (in `signoff sim` of this bench at tt, 85 C, with a first
+* run for each range, the uncorrected drifts of each pair differed by under 6 mA between the
+* ranges), so the 1.0 V range is spared its own first run.
 alterparam vout0 = $&vout_low
 alterparam range_level = 0
 alterparam trim = 0
-alterparam back0 = 0
-alterparam back1 = 0
-alterparam back2 = 0
-alterparam back3 = 0
-alterparam back4 = 0
-alterparam back5 = 0
-alterparam back6 = 0
-alterparam back7 = 0
 reset
 tran $&print_step $&period 0 $&max_step
 meas tran valley_start find i(v.xboard.vil) at=0
@@ -184,20 +179,6 @@ meas tran vin_mean avg v(vin) from=0 to=$&period
 let trim_found = -(valley_end - valley_start)*inductance/vin_mean
 echo deadtime: 1.0 V on-time trim $&trim_found s
 alterparam trim = $&trim_found
-reset
-tran $&print_step $&run_end 0 $&max_step
-meas tran vin_mean avg v(vin) from=0 to=$&run_end
-let pair = 0
-while pair < pairs
-  let pair_start = first_pair + pair*pair_period
-  let pair_end = pair_start + pair_period
-  meas tran valley_start find i(v.xboard.vil) at=$&pair_start
-  meas tran valley_end find i(v.xboard.vil) at=$&pair_end
-  let back_found = -(valley_end - valley_start)*inductance/vin_mean
-  set index = "$&pair"
-  alterparam back$index = $&back_found
-  let pair = pair + 1
-end
 reset
 tran $&print_step $&run_end 0 $&max_step
 linearize v(vin) v(vss) i(v.xboard.vil) v(xps.hs_g0) v(xps.hs_g1) v(xps.hs_g2) v(xps.hs_g3) v(xps.hs_g4)

@@ -19,7 +19,7 @@ xdut vin avin vss lx vout ref clk range roundstep_buck
 .include saves.spice
 .include settle.spice
 .control
-tran 100p 24u 0 0.2n
+tran 100p 24u 0 $max_step
 .endc
 
 * measures

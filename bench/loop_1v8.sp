@@ -14,12 +14,13 @@
 xboard vin avin vss lx vout ref clk range board target={target} high=1 load_first={load} load_second={load} cout={c_out}
 xdut vin avin vss lx vsense ref clk range roundstep_buck
 
-* tones on a 40 kHz grid, no second-order product on a tone
-vtone1 tone1 vout sin(0 {tone} 40k)
-vtone2 tone2 tone1 sin(0 {tone} 120k)
-vtone3 tone3 tone2 sin(0 {tone} 200k)
-vtone4 tone4 tone3 sin(0 {tone} 360k)
-vtone5 vsense tone4 sin(0 {tone} 520k)
+* tones on a 20 kHz grid, no second-order product on a tone
+* The grid reaches down to 20 kHz because the crossover falls below 40 kHz at ff_hot.
+vtone1 tone1 vout sin(0 {tone} 20k)
+vtone2 tone2 tone1 sin(0 {tone} 60k)
+vtone3 tone3 tone2 sin(0 {tone} 100k)
+vtone4 tone4 tone3 sin(0 {tone} 180k)
+vtone5 vsense tone4 sin(0 {tone} 260k)
 
 * analysis
 * The search runs without the tones, and they start with the measured run at 0.5 mV each,
@@ -31,7 +32,7 @@ vtone5 vsense tone4 sin(0 {tone} 520k)
 .control
 alterparam tone = 0.5m
 reset
-tran 100p 27.05u 0 0.2n
+tran 100p 52.05u 0 $max_step
 .endc
 
 * measures

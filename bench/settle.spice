@@ -4,8 +4,10 @@
 * with a second converter (xref on xboard_r, estimate in vc0_r and the like) sets
 * units = ( 1 2 ) and gives the params and csparams of unit 2 before including this file. The
 * deck also sets c_out for the output capacitors and iload_settle for the load during the
-* search, and may set real_trials (the number of trials with the real capacitor, 4) and
-* tolerance (the largest step on VC and the output that ends a phase, 0.2 mV).
+* search, and may set real_trials (the number of trials with the real capacitor, 4),
+* held_tolerance (the largest step on VC and the output that ends the held trials, 1 mV) and
+* tolerance (the largest VC step that ends the real-capacitor trials, 0.2 mV). The deck runs
+* its own window with the time step limit max_step that this file sets.
 *
 * Each trial starts from the operating point of start.spice at a CLK edge and runs six
 * cycles, of which the last two are read, because the first edge after the operating point
@@ -14,8 +16,12 @@
 * that the inductor settles to equals the load, and the amplifier's settled FB, scaled by
 * the divider ratio read at the operating point, gives the output that the loop regulates
 * to. Trials with the real capacitors then correct VC alone, because the output ripple that
-* the network passes to VC moves the trip point. A search that runs out of trials ends the
-* run before any data is written, so its bench fails.
+* the network passes to VC moves the trip point. A secant step under secant_tolerance (1 mV)
+* also ends the search, because the secant leaves a small fraction of its step. A search that
+* runs out of trials ends the run before any data is written, so its bench fails.
+*
+* The time step is limited to 0.5 ns. With 1 ns the mean of LX wandered by up to 9 mV from
+* cycle to cycle, and 0.5 ns moved it by under 1 mV from a 0.2 ns run at 1.8 times the speed.
 
 .param held_capacitor=1 loop_resistance=0.72 stage_resistance=0.3
 .param step_last=0 vout_mean=vout0 vc_last=0 gap_last=0
@@ -45,9 +51,14 @@ set held_trials = 6
 if $?real_trials = 0
   set real_trials = 4
 end
+if $?held_tolerance = 0
+  set held_tolerance = 1e-3
+end
 if $?tolerance = 0
   set tolerance = 0.2e-3
 end
+set secant_tolerance = 1e-3
+set max_step = 0.5n
 set trial = 0
 set real = 0
 set settled = 0
@@ -56,11 +67,12 @@ alterparam c_out = $&c_held
 reset
 
 dowhile $settled = 0
-  tran 100p 3u 0 0.2n
+  tran 100p 3u 0 $max_step
   let trial = $trial + 1
   set trial = "$&trial"
   let worst_vc = 0
   let worst_vout = 0
+  let every_secant = 1
 
   foreach unit $units
     set board = $boards[$unit]
@@ -137,14 +149,19 @@ dowhile $settled = 0
       let gap = il_mean - load_settle
       let held_slope = modulator_gain/resistance
       let slope = held_slope/3
+      let unit_secant = 0
       if $real gt 1
         let moved = vc_held - vc_last_$unit
         if abs(moved) gt 20u
           let secant = (gap - gap_last_$unit)/moved
           if secant gt 0.05*held_slope and secant lt 1.5*held_slope
             let slope = secant
+            let unit_secant = 1
           end
         end
+      end
+      if unit_secant = 0
+        let every_secant = 0
       end
       let vc_change = -gap/slope
       if abs(vc_change) gt 2m
@@ -189,7 +206,7 @@ dowhile $settled = 0
 
   * go to the real capacitors once the held trials agree
   if $real = 0
-    let agreed = worst_vc lt $tolerance and worst_vout lt $tolerance
+    let agreed = worst_vc lt $held_tolerance and worst_vout lt $held_tolerance
     if agreed
       set real = 1
       alterparam c_out = $real_capacitor
@@ -202,7 +219,8 @@ dowhile $settled = 0
       end
     end
   else
-    if worst_vc lt $tolerance
+    let close = worst_vc lt $tolerance or (every_secant and worst_vc lt $secant_tolerance)
+    if close
       set settled = 1
     else
       let real = $real + 1

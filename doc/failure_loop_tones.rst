@@ -25,10 +25,36 @@ Fix
 The tones are now 0.5 mV each, which shrinks their start transient by four.
 Keeping their phase across the restart (finding W10) stays open.
 
-The smaller tones cost accuracy at the lowest tone. In `.ci/run` on commit
-beb2f19 the 1.8 V loop read its crossover at 47 kHz with 120.5 degrees of
-margin at tt, where the 2 mV run above read 81 kHz with 85 degrees. The
-start transient that is left falls mostly on the 40 kHz tone, so the
-crossover of the 0.5 mV run is the less certain of the two. Both margins
-are above the 45 degrees of the specification, and the phase at each tone is
-printed in the run's log.
+Second failure
+--------------
+
+With 0.5 mV tones on a 40 kHz grid, ff_hot gave no figure in either range:
+no pair of tones bracketed 0 dB. The 1.8 V run read |T| of 0.47 at 40 kHz
+and 0.43 at 120 kHz (``signoff sim signoff/roundstep_buck.toml loop_1v8
+--corner ff_hot --samples 0``). The load step at ff_hot undershoots by
+11.6 mV for 90 mA, which points to a crossover near 62 kHz, and the Type-3
+network's values give a gain of about 5 at 20 kHz. Where the gain is high the
+sense tone is small (0.1 mV for 0.5 mV injected), and the plain transform of
+each tone over the window also took in the output's drift and the slow tail
+of the tones' start. That common part pulled every reading towards 1 and
+below. A 50 us window on a 20 kHz grid alone read 0.82 at 20 kHz and 0.80 at
+60 kHz.
+
+Fix
+---
+
+``measure/loopgain.py`` now reads the tones from one least-squares fit over
+the window that also holds a constant and a straight line. The line takes up
+the drift and most of the tail. The window is 100 periods (50 us) with tones at
+20, 60, 100, 180 and 260 kHz, so that the crossover has at least three whole
+periods of its lower tone in the window at every corner. On the same ff_hot
+data the fit reads 1.81 at 20 kHz and 1.01 at 60 kHz, and a crossover of
+60.7 kHz with 85.6 degrees of margin, in line with the load step. The tones
+still start at phase zero with the measured run (finding W10 stays open).
+The longer window costs about 10 CPU minutes a loop run.
+
+Before the fit, the smaller tones had also cost accuracy at the lowest tone.
+A ``.ci/run`` on a clean clone with the plain transform read the 1.8 V
+crossover at 47 kHz with 120.5 degrees of margin at tt, where the 2 mV run
+above read 81 kHz with 85 degrees. The phase at each tone is printed in the
+run's post log.

@@ -44,8 +44,20 @@ writes, with the control block replaced by one transient of 3 or 4 us.
   one cycle to the next and the inductor's cycle mean wandered by 1 to 2 mA,
   so no trial could place VC within 1 mV. With the step limited to 0.2 ns, or
   with reltol at 1e-4, the wander was gone and both runs agreed within 0.1 mA,
-  and the 0.2 ns run took no longer. Every converter bench now limits its step
-  to 0.2 ns.
+  and the 0.2 ns run took no longer.
+- With the step limited to 0.5 ns, the means of LX over the second and third
+  microsecond of a held trial differed from those of the 0.2 ns run by 0.7 and
+  0.2 mV. ``steady_1v8`` at tt then gave 0.0202 % and 85.78 % against 0.0223 %
+  and 85.80 % at 0.2 ns, with a drift of -0.14 against -0.16 mA, in 387 CPU
+  seconds against 689 (``signoff sim signoff/roundstep_buck.toml steady_1v8
+  --corner tt --samples 0``, before and after). Every converter bench now
+  limits its step to 0.5 ns.
+- The held trials only have to bring VC within reach of the real-capacitor
+  trials, which move it by 1.3 to 1.8 mV anyway, so they stop at 1 mV. A
+  secant step of the real-capacitor trials under 1 mV also ends the search,
+  because the secant leaves a small part of its step: the steps that followed
+  one were 0.03 to 0.14 mV. ``steady_1v8`` at tt and ``loop_1v8`` at ff_hot
+  needed five trials where they had needed seven and eight.
 - A correction by the charge balance alone, against a fixed stage resistance
   of 0.3 ohm, stalled at ss_cold, where the valley current is near zero at
   100 mA and the dead time makes LX depend steeply on the inductor current: the

@@ -9,32 +9,29 @@ import waveform
 from waveform import MeasureError
 
 NAME = "loopgain"
-SMALL_ANGLE = 1e-3
+SAMPLE_STEP = 1e-9
 DRIFT_LIMIT_MA = 0.5
 MIN_INJECTION = 1e-6
 
 
-def tone(time, values, frequency, start, end):
-    """Fourier coefficient of the piecewise-linear signal at one frequency over [start, end].
+def tone_phasors(time, values, frequencies, start, end):
+    """Phasors of the tones from one least-squares fit over [start, end].
 
-    Every linear piece is integrated in closed form about its midpoint, which stays accurate
-    for the very short time steps around switching edges.
+    The fit also holds a constant and a straight line, which take up the output's drift and
+    most of the slow tail that the tones' start leaves in the window. Read alone, that tail
+    leaks into the lowest tone, whose whole periods in the window are few.
     """
     span_time, span_values = waveform.span(time, values, start, end)
-    width = np.diff(span_time)
-    middle = 0.5 * (span_time[1:] + span_time[:-1])
-    mean = 0.5 * (span_values[1:] + span_values[:-1])
-    rise = span_values[1:] - span_values[:-1]
-    omega = 2.0 * np.pi * frequency
-    theta = 0.5 * omega * width
-
-    # use the series of (sin x - x cos x) / x^2 near zero to avoid cancellation
-    small = theta < SMALL_ANGLE
-    safe = np.where(small, 1.0, theta)
-    slope_term = np.where(small, theta / 3.0 - theta ** 3 / 30.0,
-                          (np.sin(safe) - safe * np.cos(safe)) / safe ** 2)
-    pieces = width * np.exp(-1j * omega * middle) * (mean * np.sinc(theta / np.pi) - 0.5j * rise * slope_term)
-    return complex(np.sum(pieces)) * 2.0 / (end - start)
+    grid = np.linspace(start, end, int(round((end - start) / SAMPLE_STEP)) + 1)
+    samples = np.interp(grid, span_time, span_values)
+    position = (grid - start) / (end - start)
+    columns = [np.ones_like(grid), position]
+    for frequency in frequencies:
+        angle = 2.0 * np.pi * frequency * grid
+        columns += [np.cos(angle), np.sin(angle)]
+    solution = np.linalg.lstsq(np.array(columns).T, samples, rcond=None)[0]
+    cosines, sines = solution[2::2], solution[3::2]
+    return cosines - 1j * sines
 
 
 def crossings(frequencies, gains):
@@ -82,9 +79,9 @@ def measure(columns, start, period, cycles, frequencies, output_capacitance):
     # transform both sides of the injection at every tone
     # T = -V(vout)/V(vsense), which holds for either polarity of the injection source.
     gains = []
-    for frequency in frequencies:
-        output = tone(time, columns["vout"], frequency, start, end)
-        sense = tone(time, columns["vsense"], frequency, start, end)
+    outputs = tone_phasors(time, columns["vout"], frequencies, start, end)
+    senses = tone_phasors(time, columns["vsense"], frequencies, start, end)
+    for frequency, output, sense in zip(frequencies, outputs, senses):
         if not abs(sense - output) > MIN_INJECTION:
             raise MeasureError(f"no tone is injected between vout and vsense at {frequency:g} Hz")
         gain = -output / sense
@@ -115,8 +112,8 @@ def main(argv):
     parser.add_argument("--file", help="wrdata file, relative to SIGNOFF_DIR (default loop.txt)")
     parser.add_argument("--start", type=float, default=0.0, help="window start in seconds")
     parser.add_argument("--period", type=float, default=500e-9, help="switching period in seconds")
-    parser.add_argument("--cycles", type=int, default=50, help="window length in switching periods")
-    parser.add_argument("--tones", default="40e3,120e3,200e3,360e3,520e3", help="injected frequencies in Hz")
+    parser.add_argument("--cycles", type=int, default=100, help="window length in switching periods")
+    parser.add_argument("--tones", default="20e3,60e3,100e3,180e3,260e3", help="injected frequencies in Hz")
     parser.add_argument("--cout", type=float, default=20e-6, help="output capacitor in farads, for the settling check")
     options = parser.parse_args(argv)
     frequencies = tone_list(options.tones)

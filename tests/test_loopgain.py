@@ -5,9 +5,9 @@ import pytest
 
 from conftest import NS, PERIOD, US, fails, passes
 
-TONES = np.array([40e3, 120e3, 200e3, 360e3, 520e3])
+TONES = np.array([20e3, 60e3, 100e3, 180e3, 260e3])
 START = 3 * US
-END = START + 50 * PERIOD
+END = START + 100 * PERIOD
 STOP = END + 2 * US
 INJECTION = 0.005
 ARGUMENTS = ["--start", "3e-6"]
@@ -104,8 +104,8 @@ def test_small_drift_passes(case, drift_ma):
     found = passes(case.run("loopgain", *ARGUMENTS))
     assert found["drift_ma"] == pytest.approx(drift_ma, abs=1e-3)
 
-    # the ramp leaks a little into the transform
-    assert found["pm_deg"] == pytest.approx(margin, abs=0.5)
+    # the fitted line takes up the ramp, which leaked into a plain transform of the window
+    assert found["pm_deg"] == pytest.approx(margin, abs=0.01)
 
 
 @pytest.mark.parametrize("drift_ma", [0.6, -0.6])
@@ -139,7 +139,7 @@ def test_missing_injection_fails(case):
 
 def test_tone_off_the_window_grid_fails(case):
     write(case, [4.0, 2.0, 1.3, 0.7, 0.4], [-100, -112, -121, -136, -152])
-    fails(case.run("loopgain", *ARGUMENTS, "--tones", "40e3,130e3,200e3,360e3,520e3"), "whole periods")
+    fails(case.run("loopgain", *ARGUMENTS, "--tones", "20e3,65e3,100e3,180e3,260e3"), "whole periods")
 
 
 def test_unreadable_tone_list_fails(case):
