@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --preinit 'set top_is_subckt 1' --tcl 'set undo_type memory'
 CONFIG := signoff/roundstep_buck.toml
 
-.PHONY: all netlists sim test check results datasheet clean
+.PHONY: all netlists sim test check results datasheet crossings clean
 
 all: netlists
 
@@ -44,6 +44,19 @@ datasheet:
 	python3 doc/datasheet.py build/signoff/roundstep_buck/spec \
 	  --limits signoff/roundstep_buck.limits.toml --limits $(CONFIG) \
 	  --run "signoff run $(CONFIG)"
+
+# run each block's shortest bench at every crossing corner, two runs at a time, then write doc/crossings.md
+crossings: netlists
+	rm -rf build/crossings
+	mkdir -p build/crossings/logs
+	python3 crossings/report.py crossings/roundstep_buck_crossings.toml --plan | xargs -P 2 -L 1 sh -c '\
+	  log=build/crossings/logs/$$0_$$1.log; \
+	  command="signoff sim crossings/roundstep_buck_crossings.toml $$0 --corner $$1 -j 1 --samples 0 --out build/crossings/$$1/$$0"; \
+	  echo "crossings: start $$0 at $$1"; \
+	  echo "command: $$command" > $$log; \
+	  /usr/bin/time -a -o $$log -f "time: %e s wall, %U s user, %S s system, exit %x" $$command >> $$log 2>&1; \
+	  echo "crossings: $$0 at $$1, $$(tail -n 1 $$log)"'
+	python3 crossings/report.py crossings/roundstep_buck_crossings.toml --runs build/crossings --output doc/crossings.md
 
 clean:
 	rm -rf build

@@ -223,10 +223,12 @@ the revised plan added (V1 to V4), stand below with their state.
    * - W10
      - Loop tones restarted at phase zero after the settling run.
      - Moderate
-     - Open: the tones start with the measured run, after the search, and the
-       window opens 2 us later. The tones are 0.5 mV each, so their start
-       transient is a quarter of what it was (``failure_loop_tones.rst``).
-     - ``phase_margin`` rows.
+     - Open as written: the tones still start at phase zero with the measured
+       run, 2 us before the window. Their start tail no longer reaches the
+       figure, because ``loopgain.py`` reads the tones from one fit with a
+       constant and a straight line over a 50 us window on a 20 kHz grid
+       (``failure_loop_tones.rst``). Before, ff_hot gave no crossover.
+     - ``phase_margin`` rows; ``tests/test_loopgain.py``.
    * - W11
      - Records named no runs.
      - Moderate
@@ -258,5 +260,9 @@ the revised plan added (V1 to V4), stand below with their state.
    * - V4
      - CI would take 60 to 65 minutes.
      - Serious
-     - Each window opens right after the search.
+     - Each window opens 2 us after the search. The search and the windows
+       limit the step to 0.5 ns instead of 0.2 ns, held trials stop at 1 mV
+       and a secant step under 1 mV ends the search, and the 1.0 V range of
+       ``deadtime`` reuses the recovery trips of the 1.8 V pairs
+       (``failure_settling_search.rst``).
      - The CI wall time in the README.

@@ -135,3 +135,209 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 300 0 0 {name=C5 model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 2720 270 2 0 {name=l40 lab=LS_GATE}
 C {lab_pin.sym} 2720 330 2 0 {name=l41 lab=VSS}
 T {1.8 pF gate to VSS: divides the LX step that reaches an off gate through Cgd} 2660 190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 600 0 0 {name=M9
+L=0.5
+W=300
+nf=30
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 220 630 2 0 {name=l42 lab=HS_GATE}
+C {lab_pin.sym} 180 600 0 0 {name=l43 lab=HS_CLAMPB}
+C {lab_pin.sym} 220 570 2 0 {name=l44 lab=VIN}
+C {lab_pin.sym} 220 600 2 0 {name=l45 lab=VIN}
+T {high-side hold clamp, on from the gate reaching VIN until the next turn-on. At 300 um the Cgd kick of a falling LX leaves about 0.1 V of drive on an off gate.} 140 490 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 600 0 0 {name=M10
+L=0.5
+W=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 640 630 2 0 {name=l46 lab=HS_SENSE}
+C {lab_pin.sym} 600 600 0 0 {name=l47 lab=HS_GATE}
+C {lab_pin.sym} 640 570 2 0 {name=l48 lab=VIN}
+C {lab_pin.sym} 640 600 2 0 {name=l49 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 600 0 0 {name=M11
+L=4
+W=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1060 570 2 0 {name=l50 lab=HS_SENSE}
+C {lab_pin.sym} 1020 600 0 0 {name=l51 lab=HS_GATE}
+C {lab_pin.sym} 1060 630 2 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 1060 600 2 0 {name=l53 lab=VSS}
+T {gate sense, high while the switch has drive. The long NMOS puts the trip near |Vth| of drive, so the slope of the soft turn-off is kept above it.} 560 490 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 600 0 0 {name=M12
+L=0.5
+W=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1480 630 2 0 {name=l54 lab=HS_NOR}
+C {lab_pin.sym} 1440 600 0 0 {name=l55 lab=HS_SENSE}
+C {lab_pin.sym} 1480 570 2 0 {name=l56 lab=VIN}
+C {lab_pin.sym} 1480 600 2 0 {name=l57 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 600 0 0 {name=M13
+L=0.5
+W=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1900 630 2 0 {name=l58 lab=HS_ARM}
+C {lab_pin.sym} 1860 600 0 0 {name=l59 lab=HS_PU}
+C {lab_pin.sym} 1900 570 2 0 {name=l60 lab=HS_NOR}
+C {lab_pin.sym} 1900 600 2 0 {name=l61 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 600 0 0 {name=M14
+L=0.5
+W=8
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 2320 570 2 0 {name=l62 lab=HS_ARM}
+C {lab_pin.sym} 2280 600 0 0 {name=l63 lab=HS_PU}
+C {lab_pin.sym} 2320 630 2 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 2320 600 2 0 {name=l65 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2720 600 0 0 {name=M15
+L=0.5
+W=1
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 2740 570 2 0 {name=l66 lab=HS_ARM}
+C {lab_pin.sym} 2700 600 0 0 {name=l67 lab=HS_SENSE}
+C {lab_pin.sym} 2740 630 2 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 2740 600 2 0 {name=l69 lab=VSS}
+T {arm: turn-off commanded (HS_PU low) and gate sensed off. HS_PU sits next to the output so that a falling HS_ARM does not kick HS_SENSE.} 1400 490 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 900 0 0 {name=M16
+L=0.5
+W=48
+nf=4
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 220 930 2 0 {name=l70 lab=HS_CLAMPB}
+C {lab_pin.sym} 180 900 0 0 {name=l71 lab=HS_ARM}
+C {lab_pin.sym} 220 870 2 0 {name=l72 lab=VIN}
+C {lab_pin.sym} 220 900 2 0 {name=l73 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 900 0 0 {name=M17
+L=0.5
+W=6
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 640 870 2 0 {name=l74 lab=HS_CLAMPB}
+C {lab_pin.sym} 600 900 0 0 {name=l75 lab=HS_ARM}
+C {lab_pin.sym} 640 930 2 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 640 900 2 0 {name=l77 lab=VSS}
+T {clamp driver. The 48 um pull-up and M14 turn the clamp off within the predriver's non-overlap, before HS_PD starts the turn-on.} 140 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1200 0 0 {name=M18
+L=0.5
+W=100
+nf=10
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 220 1170 2 0 {name=l78 lab=LS_GATE}
+C {lab_pin.sym} 180 1200 0 0 {name=l79 lab=LS_CLAMP}
+C {lab_pin.sym} 220 1230 2 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 220 1200 2 0 {name=l81 lab=VSS}
+T {low-side hold clamp, on from the gate reaching VSS until the next turn-on. At 100 um a rising LX lifts an off gate by under 0.1 V.} 140 1090 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1200 0 0 {name=M19
+L=0.5
+W=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 640 1170 2 0 {name=l82 lab=LS_SENSE}
+C {lab_pin.sym} 600 1200 0 0 {name=l83 lab=LS_GATE}
+C {lab_pin.sym} 640 1230 2 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 640 1200 2 0 {name=l85 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 1200 0 0 {name=M20
+L=4
+W=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1060 1230 2 0 {name=l86 lab=LS_SENSE}
+C {lab_pin.sym} 1020 1200 0 0 {name=l87 lab=LS_GATE}
+C {lab_pin.sym} 1060 1170 2 0 {name=l88 lab=VIN}
+C {lab_pin.sym} 1060 1200 2 0 {name=l89 lab=VIN}
+T {gate sense, low while the switch has drive. The long PMOS puts the trip near Vth of drive.} 560 1090 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 1200 0 0 {name=M21
+L=0.5
+W=4
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1480 1170 2 0 {name=l90 lab=LS_NAND}
+C {lab_pin.sym} 1440 1200 0 0 {name=l91 lab=LS_SENSE}
+C {lab_pin.sym} 1480 1230 2 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 1480 1200 2 0 {name=l93 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 1200 0 0 {name=M22
+L=0.5
+W=4
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1900 1170 2 0 {name=l94 lab=LS_ARMB}
+C {lab_pin.sym} 1860 1200 0 0 {name=l95 lab=LS_PD}
+C {lab_pin.sym} 1900 1230 2 0 {name=l96 lab=LS_NAND}
+C {lab_pin.sym} 1900 1200 2 0 {name=l97 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 1200 0 0 {name=M23
+L=0.5
+W=6
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 2320 1230 2 0 {name=l98 lab=LS_ARMB}
+C {lab_pin.sym} 2280 1200 0 0 {name=l99 lab=LS_PD}
+C {lab_pin.sym} 2320 1170 2 0 {name=l100 lab=VIN}
+C {lab_pin.sym} 2320 1200 2 0 {name=l101 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2720 1200 0 0 {name=M24
+L=0.5
+W=1
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 2740 1230 2 0 {name=l102 lab=LS_ARMB}
+C {lab_pin.sym} 2700 1200 0 0 {name=l103 lab=LS_SENSE}
+C {lab_pin.sym} 2740 1170 2 0 {name=l104 lab=VIN}
+C {lab_pin.sym} 2740 1200 2 0 {name=l105 lab=VIN}
+T {arm: turn-off commanded (LS_PD high) and gate sensed off} 1400 1090 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1500 0 0 {name=M25
+L=0.5
+W=6
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 220 1530 2 0 {name=l106 lab=LS_CLAMP}
+C {lab_pin.sym} 180 1500 0 0 {name=l107 lab=LS_ARMB}
+C {lab_pin.sym} 220 1470 2 0 {name=l108 lab=VIN}
+C {lab_pin.sym} 220 1500 2 0 {name=l109 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 620 1500 0 0 {name=M26
+L=0.5
+W=20
+nf=2
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 640 1470 2 0 {name=l110 lab=LS_CLAMP}
+C {lab_pin.sym} 600 1500 0 0 {name=l111 lab=LS_ARMB}
+C {lab_pin.sym} 640 1530 2 0 {name=l112 lab=VSS}
+C {lab_pin.sym} 640 1500 2 0 {name=l113 lab=VSS}
+T {clamp driver. M23 and the 20 um pull-down turn the clamp off before LS_PU starts the turn-on.} 140 1390 0 0 0.25 0.25 {}
