@@ -161,13 +161,12 @@ the revised plan added (V1 to V4), stand below with their state.
        and in four mismatch samples, while the on-chip VIN rang.
      - Serious
      - The same drag of the off high-side gates through Cgd appeared in the
-       dead-time bench when LX fell hard after a cut pulse. The low-side
-       turn-on device is now 20 um (``failure_gate_kick.rst``), which keeps
-       the high-side drive at or under 0.37 V there. In the converter the
-       case is still open: segments 0 and 1 cross back over 0.5 V for 0.2 to
-       0.9 ns while VIN rings at the commutation, in every cycle at tt and
-       ff_hot. ``stagger_faults`` is now measured whatever the efficiency
-       verdict.
+       dead-time bench when LX fell hard after a cut pulse, and the low-side
+       turn-on device became 20 um (``failure_gate_kick.rst``). In the
+       converter, every segment now has a gate-sensed hold clamp on both
+       gates, armed by the turn-off command once the gate is near its rail
+       (``failure_off_gate_kick.rst``). ``stagger_faults`` is measured
+       whatever the efficiency verdict.
      - ``staggers_1v8`` and ``staggers_1v0`` rows.
    * - W3
      - Bounce 70 to 77 % of the reference against 60 %: segment 4 alone

@@ -74,7 +74,7 @@ The phase-margin rows print no value because ff_hot gave none; tt and ss_cold ga
 
 ## Bench start and simulation time
 
-Every converter bench finds its own steady state before its window, with `bench/settle.spice`. Each trial starts from an operating point solved at a CLK edge with the output capacitor, VC, the amplifier's first stage, the ramp, the latches and the inductor's valley current held, and runs six cycles. Held trials make the output capacitor 1 F and move VC until the inductor current settles on the load, and set the output from the amplifier's settled FB. Trials with the real capacitor then correct VC by the output's charging current. The search stops when a step is under 0.2 mV, or fails the run after six held and four real trials. `bounce` stops once a held trial moves VC by under 1 mV, because its two converters cost about five times one converter (`doc/failure_bounce_time.rst`). Each run prints `settle_trials`, `settle_vc_mv` and `settle_vout_mv`, and its post script prints the drift through the output capacitor over the window, which must stay within 0.5 mA. Windows open 2 us after the restart: the steady window runs from 2 to 7 us and the bounce window from 2 to 5 us, the load step comes at 4 us of a 24 us run, and the loop window is the 25 us (50 periods) from 2 us. The time step is limited to 0.2 ns; with 1 ns the mean of LX moved by up to 9 mV from one cycle to the next (`doc/failure_settling_search.rst`).
+Every converter bench finds its own steady state before its window, with `bench/settle.spice`. Each trial starts from an operating point solved at a CLK edge with the output capacitor, VC, the amplifier's first stage, the ramp, the latches and the inductor's valley current held, and runs six cycles. Held trials make the output capacitor 1 F and move VC until the inductor current settles on the load, and set the output from the amplifier's settled FB. They stop once a step is under 1 mV. Trials with the real capacitor then correct VC by the output's charging current, and stop when a step is under 0.2 mV or a secant step is under 1 mV. A search fails its run after six held and four real trials. `bounce` searches its two converters with held trials alone, because they cost about five times one converter (`doc/failure_bounce_time.rst`). Each run prints `settle_trials`, `settle_vc_mv` and `settle_vout_mv`, and its post script prints the drift through the output capacitor over the window, which must stay within 0.5 mA. Windows open 2 us after the restart: the steady window runs from 2 to 7 us and the bounce window from 2 to 5 us, the load step comes at 4 us of a 24 us run, and the loop window is the 50 us (100 periods) from 2 us. The time step is limited to 0.5 ns; with 1 ns the mean of LX moved by up to 9 mV from one cycle to the next (`doc/failure_settling_search.rst`).
 
 In a run of `.ci/run` on a clean clone of commit beb2f19 (`signoff run signoff/roundstep_buck.toml` inside it, eight runs at a time, one ngspice thread each) a steady run took 12 to 16 minutes (`steady_1v8` at tt: seven trials of 3 us and a 7 us window, about 28 us), a bounce run 23 to 27 minutes (it searched to 0.2 mV then, 1 mV now), a load-step run 18 to 22 minutes, a loop run about 22 minutes and a dead-time run about 7 minutes. The whole CI took 96 minutes of wall time and 686 CPU minutes, and ended SIGNOFF OPEN. That is over the 30 minutes that CI aims at, and the search is the reason: it simulates about 21 us before every window.
 
@@ -88,7 +88,7 @@ The bounce ratio of that run, with each stage's on-chip ground peak to peak:
 
 ## Running it
 
-You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a run that ends with SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Python 3 with NumPy, pytest and Matplotlib, and `signoff`, the project's sign-off tool. Only a run that ends with SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
     make            # netlist every schematic into build/xschem
     make sim        # run steady_1v8 at the typical corner and print its figures
@@ -97,7 +97,7 @@ Test the measurement code with
 
     python3 -m pytest -q tests
 
-and run everything that CI runs with `make check` (or `.ci/run`). After a run, `make results` writes the table above from its figures.
+and run everything that CI runs with `make check` (or `.ci/run`). After a run, `make results` writes the table above from its figures and `make datasheet` writes the tables and plots of `doc/datasheet.md`. `make crossings` runs each block's shortest bench at the crossing corners outside CI, about 76 minutes on two threads, and writes `doc/crossings.md`.
 
 ## Files
 
@@ -109,4 +109,5 @@ and run everything that CI runs with `make check` (or `.ci/run`). After a run, `
 | `measure/` | Python measurements run after the decks (dead time, stagger, bounce, efficiency, load step, loop gain) |
 | `tests/` | pytest tests of the measurements |
 | `signoff/` | the sign-off configuration, the copy of the specification's limits and `pending` |
-| `doc/` | the design review table, the design failure notes and `results.py`, which writes the results table |
+| `doc/` | the datasheet, the design review table, the design failure notes, the crossing corners' results and the scripts that write their tables |
+| `crossings/` | the configuration of the crossing corners and `report.py`, which writes `doc/crossings.md` |
