@@ -39,7 +39,7 @@ Every figure below comes from the schematic, with estimated wire loads; no layou
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
 
-Figures from `.ci/run on a clean clone of commit beb2f19 (signoff run signoff/roundstep_buck.toml)`; a dash means that the run gave no figure there, and `signoff/pending` gives the reason for every row that is not met.
+Figures from `.ci/run on a clean clone (signoff run signoff/roundstep_buck.toml)` of the circuit before the hold clamps of the power segments, with the earlier search and loop measurement; a dash means that the run gave no figure there, and `signoff/pending` gives the reason for every row that is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -70,13 +70,13 @@ Figures from `.ci/run on a clean clone of commit beb2f19 (signoff run signoff/ro
 
 <!-- end of results table -->
 
-The phase-margin rows print no value because ff_hot gave none; tt and ss_cold gave 120.5 and 92.3 degrees (1.8 V) and 114.8 and 94.0 degrees (1.0 V), as `signoff/pending` records. The accuracy_mismatch cell is the mean minus and plus three sigma over 10 samples.
+The phase-margin rows of that run gave no value because ff_hot gave none. With the present loop measurement (a fit with a straight line over 50 us), `signoff sim signoff/roundstep_buck.toml loop_1v8 --samples 0` read 85.9 degrees at 79 kHz (tt), 91.5 degrees at 87 kHz (ss_cold) and 85.6 degrees at 61 kHz (ff_hot), and `loop_1v0` at ff_hot 86.5 degrees at 59 kHz. The hold clamps took `stagger_faults` to 0 in `steady_1v8` at all three corners and in four mismatch samples, and in `steady_1v0` at tt (`doc/failure_off_gate_kick.rst`). The accuracy_mismatch cell is the mean minus and plus three sigma over 10 samples.
 
 ## Bench start and simulation time
 
 Every converter bench finds its own steady state before its window, with `bench/settle.spice`. Each trial starts from an operating point solved at a CLK edge with the output capacitor, VC, the amplifier's first stage, the ramp, the latches and the inductor's valley current held, and runs six cycles. Held trials make the output capacitor 1 F and move VC until the inductor current settles on the load, and set the output from the amplifier's settled FB. They stop once a step is under 1 mV. Trials with the real capacitor then correct VC by the output's charging current, and stop when a step is under 0.2 mV or a secant step is under 1 mV. A search fails its run after six held and four real trials. `bounce` searches its two converters with held trials alone, because they cost about five times one converter (`doc/failure_bounce_time.rst`). Each run prints `settle_trials`, `settle_vc_mv` and `settle_vout_mv`, and its post script prints the drift through the output capacitor over the window, which must stay within 0.5 mA. Windows open 2 us after the restart: the steady window runs from 2 to 7 us and the bounce window from 2 to 5 us, the load step comes at 4 us of a 24 us run, and the loop window is the 50 us (100 periods) from 2 us. The time step is limited to 0.5 ns; with 1 ns the mean of LX moved by up to 9 mV from one cycle to the next (`doc/failure_settling_search.rst`).
 
-In a run of `.ci/run` on a clean clone of commit beb2f19 (`signoff run signoff/roundstep_buck.toml` inside it, eight runs at a time, one ngspice thread each) a steady run took 12 to 16 minutes (`steady_1v8` at tt: seven trials of 3 us and a 7 us window, about 28 us), a bounce run 23 to 27 minutes (it searched to 0.2 mV then, 1 mV now), a load-step run 18 to 22 minutes, a loop run about 22 minutes and a dead-time run about 7 minutes. The whole CI took 96 minutes of wall time and 686 CPU minutes, and ended SIGNOFF OPEN. That is over the 30 minutes that CI aims at, and the search is the reason: it simulates about 21 us before every window.
+In that run of `.ci/run` (`signoff run signoff/roundstep_buck.toml` inside it, eight runs at a time, one ngspice thread each) a steady run took 12 to 16 minutes (`steady_1v8` at tt: seven trials of 3 us and a 7 us window, about 28 us), a bounce run 23 to 27 minutes (it searched to 0.2 mV then, 1 mV now), a load-step run 18 to 22 minutes, a loop run about 22 minutes and a dead-time run about 7 minutes. The whole CI took 96 minutes of wall time and 686 CPU minutes, and ended SIGNOFF OPEN. That is over the 30 minutes that CI aims at, and the search is the reason: it simulates about 21 us before every window.
 
 The bounce ratio of that run, with each stage's on-chip ground peak to peak:
 
