@@ -1,6 +1,6 @@
 # roundstep-buck build and checks
 
-CELLS := bias error_amp compensator ramp comparator delay_cell timing_core predriver power_segment decap
+CELLS := bias error_amp compensator ramp comparator delay_cell timing_core predriver power_segment step_bias decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --preinit 'set top_is_subckt 1' --tcl 'set undo_type memory'
 CONFIG := signoff/roundstep_buck.toml

@@ -12,51 +12,7 @@
 .include environment.spice
 .include start.spice
 
-* reference stage: predrivers 0 to 4 of each side all fed from tap 0
-.subckt power_stage_reference VIN VSS LX CMP RST IB
-xtc VIN VSS CMP RST IB HS_TAP0 HS_TAP1 HS_TAP2 HS_TAP3 HS_TAP4 LS_TAP0 LS_TAP1 LS_TAP2 LS_TAP3 LS_TAP4 HS_G4 LS_G4 timing_core
-xph0 VIN VSS HS_TAP0 HS_PU0 HS_PD0 predriver
-xph1 VIN VSS HS_TAP0 HS_PU1 HS_PD1 predriver
-xph2 VIN VSS HS_TAP0 HS_PU2 HS_PD2 predriver
-xph3 VIN VSS HS_TAP0 HS_PU3 HS_PD3 predriver
-xph4 VIN VSS HS_TAP0 HS_PU4 HS_PD4 predriver
-xpl0 VIN VSS LS_TAP0 LS_PU0 LS_PD0 predriver
-xpl1 VIN VSS LS_TAP0 LS_PU1 LS_PD1 predriver
-xpl2 VIN VSS LS_TAP0 LS_PU2 LS_PD2 predriver
-xpl3 VIN VSS LS_TAP0 LS_PU3 LS_PD3 predriver
-xpl4 VIN VSS LS_TAP0 LS_PU4 LS_PD4 predriver
-xseg0 VIN VSS LX HS_PU0 HS_PD0 LS_PU0 LS_PD0 HS_G0 LS_G0 HS_PD0 LS_PU0 power_segment
-xseg1 VIN VSS LX HS_PU1 HS_PD1 LS_PU1 LS_PD1 HS_G1 LS_G1 HS_PD0 LS_PU0 power_segment
-xseg2 VIN VSS LX HS_PU2 HS_PD2 LS_PU2 LS_PD2 HS_G2 LS_G2 HS_PD0 LS_PU0 power_segment
-xseg3 VIN VSS LX HS_PU3 HS_PD3 LS_PU3 LS_PD3 HS_G3 LS_G3 HS_PD0 LS_PU0 power_segment
-xseg4 VIN VSS LX HS_PU4 HS_PD4 LS_PU4 LS_PD4 HS_G4 LS_G4 HS_PD0 LS_PU0 power_segment
-xdecap VIN VSS decap
-
-* estimated wire loads: the hold lines as in the product, and tap 0's line run on to the
-* four other predrivers, each as long as one tap line of the product
-chold_hs HS_PD0 VSS 200f
-chold_ls LS_PU0 VSS 200f
-ctap_hs HS_TAP0 VSS 600f
-ctap_ls LS_TAP0 VSS 600f
-.ends
-
-* the same top level around the reference stage
-.subckt roundstep_buck_reference VIN AVIN VSS LX VSENSE REF CLK RANGE
-xbias AVIN VSS IB_EA IB_CMP IB_RAMP IB_DLY bias
-xdecap_avin AVIN VSS decap
-xea AVIN VSS REF FB VC IB_EA error_amp
-xcomp AVIN VSS VSENSE FB VC RANGE compensator
-xramp AVIN VSS CLK RAMP RST IB_RAMP ramp
-xcmp AVIN VSS RAMP VC CMP IB_CMP comparator
-xps VIN VSS LX CMP RST IB_DLY power_stage_reference
-
-* estimated wire loads as in the product
-ccmp CMP VSS 60f
-crst RST VSS 60f
-cdly IB_DLY VSS 60f
-cvc VC VSS 30f
-cramp RAMP VSS 30f
-.ends
+.include reference.spice
 
 * product and reference, each on its own board
 xboard vin avin vss lx vout ref clk range board target={target} high=1 load_first={load} load_second={load} cout={c_out}

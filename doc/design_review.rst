@@ -172,8 +172,15 @@ the revised plan added (V1 to V4), stand below with their state.
      - Bounce 70 to 77 % of the reference against 60 %: segment 4 alone
        commutates the peak current.
      - Serious
-     - Open: the common turn-off step is not built.
-     - ``bounce`` row, listed in ``signoff/pending``.
+     - In part: the common turn-off step is built (``HS_STEP`` in
+       ``timing_core``, ``step_bias``, the step devices in
+       ``power_segment``); the high-side edge reads 59 % at tt, 51 % at
+       ss_cold and 78 % at ff_hot of a reference that keeps the step
+       (``doc/failure_bounce_commutation.rst``). Open at ff_hot, and the
+       low side has no step yet.
+     - ``commutation`` bench (level and each edge's bounce in mV, product and
+       reference, at every corner); ``bounce`` row, listed in
+       ``signoff/pending``.
    * - W4
      - Delay step 1.38 ns at tt against a nominal 1 ns.
      - Serious
@@ -244,8 +251,9 @@ the revised plan added (V1 to V4), stand below with their state.
    * - V1
      - A slower gate slope cannot share the commutation.
      - Serious
-     - Open, as W3.
-     - ``bounce`` row.
+     - Built as W3: the level, taken where segment 4 waits when tap 2
+       falls, is 0.94 of the peak at tt, 0.84 at ss_cold and 1.19 at ff_hot.
+     - ``commutation`` bench, ``level_ratio``; ``bounce`` row.
    * - V2
      - The planned 2.5 ns dead time was shorter than its own chain.
      - Serious

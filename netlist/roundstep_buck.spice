@@ -1,8 +1,9 @@
 * roundstep-buck top level
 
-* switching stage: timing core, ten predrivers, five segments, decap
+* switching stage: timing core, ten predrivers, five segments, the bias of the high side's
+* common turn-off step, decap
 .subckt power_stage VIN VSS LX CMP RST IB
-xtc VIN VSS CMP RST IB HS_TAP0 HS_TAP1 HS_TAP2 HS_TAP3 HS_TAP4 LS_TAP0 LS_TAP1 LS_TAP2 LS_TAP3 LS_TAP4 HS_G4 LS_G4 timing_core
+xtc VIN VSS CMP RST IB HS_TAP0 HS_TAP1 HS_TAP2 HS_TAP3 HS_TAP4 LS_TAP0 LS_TAP1 LS_TAP2 LS_TAP3 LS_TAP4 HS_G4 LS_G4 HS_STEP timing_core
 xph0 VIN VSS HS_TAP0 HS_PU0 HS_PD0 predriver
 xph1 VIN VSS HS_TAP1 HS_PU1 HS_PD1 predriver
 xph2 VIN VSS HS_TAP2 HS_PU2 HS_PD2 predriver
@@ -13,16 +14,20 @@ xpl1 VIN VSS LS_TAP1 LS_PU1 LS_PD1 predriver
 xpl2 VIN VSS LS_TAP2 LS_PU2 LS_PD2 predriver
 xpl3 VIN VSS LS_TAP3 LS_PU3 LS_PD3 predriver
 xpl4 VIN VSS LS_TAP4 LS_PU4 LS_PD4 predriver
-xseg0 VIN VSS LX HS_PU0 HS_PD0 LS_PU0 LS_PD0 HS_G0 LS_G0 HS_PD0 LS_PU0 power_segment
-xseg1 VIN VSS LX HS_PU1 HS_PD1 LS_PU1 LS_PD1 HS_G1 LS_G1 HS_PD0 LS_PU0 power_segment
-xseg2 VIN VSS LX HS_PU2 HS_PD2 LS_PU2 LS_PD2 HS_G2 LS_G2 HS_PD0 LS_PU0 power_segment
-xseg3 VIN VSS LX HS_PU3 HS_PD3 LS_PU3 LS_PD3 HS_G3 LS_G3 HS_PD0 LS_PU0 power_segment
-xseg4 VIN VSS LX HS_PU4 HS_PD4 LS_PU4 LS_PD4 HS_G4 LS_G4 HS_PD0 LS_PU0 power_segment
+xseg0 VIN VSS LX HS_PU0 HS_PD0 LS_PU0 LS_PD0 HS_G0 LS_G0 HS_PD0 LS_PU0 HS_STEP NBS power_segment
+xseg1 VIN VSS LX HS_PU1 HS_PD1 LS_PU1 LS_PD1 HS_G1 LS_G1 HS_PD0 LS_PU0 HS_STEP NBS power_segment
+xseg2 VIN VSS LX HS_PU2 HS_PD2 LS_PU2 LS_PD2 HS_G2 LS_G2 HS_PD0 LS_PU0 HS_STEP NBS power_segment
+xseg3 VIN VSS LX HS_PU3 HS_PD3 LS_PU3 LS_PD3 HS_G3 LS_G3 HS_PD0 LS_PU0 HS_STEP NBS power_segment
+xseg4 VIN VSS LX HS_PU4 HS_PD4 LS_PU4 LS_PD4 HS_G4 LS_G4 HS_PD0 LS_PU0 HS_STEP NBS power_segment
 xdecap VIN VSS decap
+xstep VIN VSS IB NBS step_bias
 
-* estimated wire loads: hold lines run over all five segments, about 1 mm each
+* estimated wire loads: the hold lines, the step line and its bias run over all five segments,
+* about 1 mm each
 chold_hs HS_PD0 VSS 200f
 chold_ls LS_PU0 VSS 200f
+cstep HS_STEP VSS 200f
+cnbs NBS VSS 200f
 .ends
 
 * controller on AVIN, switching stage on VIN, one ground

@@ -61,7 +61,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 C {lab_pin.sym} 1480 -30 2 0 {name=l12 lab=HS_GATE}
 C {lab_pin.sym} 1440 0 0 0 {name=l13 lab=HS_PD}
-C {lab_pin.sym} 1480 30 2 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 1480 30 2 0 {name=l14 lab=PDS}
 C {lab_pin.sym} 1480 0 2 0 {name=l15 lab=VSS}
 T {high-side turn-on, strong} 1400 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1880 0 0 0 {name=M5
@@ -341,3 +341,146 @@ C {lab_pin.sym} 600 1500 0 0 {name=l111 lab=LS_ARMB}
 C {lab_pin.sym} 640 1530 2 0 {name=l112 lab=VSS}
 C {lab_pin.sym} 640 1500 2 0 {name=l113 lab=VSS}
 T {clamp driver. M23 and the 20 um pull-down turn the clamp off before LS_PU starts the turn-on.} 140 1390 0 0 0.25 0.25 {}
+T {COMMON TURN-OFF STEP (high side): from HS_STEP, one cell before tap 0, the gate rises to the level at which this switch saturates near a fifth of the peak inductor current; the segment's own tap then turns it fully off} 0 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1000 0 0 {name=M28
+L=0.5
+W=2
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 220 970 2 0 {name=l9001 lab=STA}
+C {lab_pin.sym} 180 1000 0 0 {name=l9002 lab=HS_STEP}
+C {lab_pin.sym} 220 1030 2 0 {name=l9003 lab=VSS}
+C {lab_pin.sym} 220 1000 2 0 {name=l9004 lab=VSS}
+T {local buffer of the step line: small first stage} 140 890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 1000 0 0 {name=M29
+L=0.5
+W=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 640 1030 2 0 {name=l9005 lab=STA}
+C {lab_pin.sym} 600 1000 0 0 {name=l9006 lab=HS_STEP}
+C {lab_pin.sym} 640 970 2 0 {name=l9007 lab=VIN}
+C {lab_pin.sym} 640 1000 2 0 {name=l9008 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1000 0 0 {name=M30
+L=0.5
+W=6
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1060 970 2 0 {name=l9009 lab=ST}
+C {lab_pin.sym} 1020 1000 0 0 {name=l9010 lab=STA}
+C {lab_pin.sym} 1060 1030 2 0 {name=l9011 lab=VSS}
+C {lab_pin.sym} 1060 1000 2 0 {name=l9012 lab=VSS}
+T {ST: enables the sink} 980 890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 1000 0 0 {name=M31
+L=0.5
+W=12
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1480 1030 2 0 {name=l9013 lab=ST}
+C {lab_pin.sym} 1440 1000 0 0 {name=l9014 lab=STA}
+C {lab_pin.sym} 1480 970 2 0 {name=l9015 lab=VIN}
+C {lab_pin.sym} 1480 1000 2 0 {name=l9016 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 1000 0 0 {name=M32
+L=0.5
+W=20
+nf=2
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1900 970 2 0 {name=l9017 lab=STBN}
+C {lab_pin.sym} 1860 1000 0 0 {name=l9018 lab=ST}
+C {lab_pin.sym} 1900 1030 2 0 {name=l9019 lab=VSS}
+C {lab_pin.sym} 1900 1000 2 0 {name=l9020 lab=VSS}
+T {STBN: drives M27 and M33, about 1 pF, in 0.3 ns} 1820 890 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 1000 0 0 {name=M38
+L=0.5
+W=40
+nf=4
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 2320 1030 2 0 {name=l9021 lab=STBN}
+C {lab_pin.sym} 2280 1000 0 0 {name=l9022 lab=ST}
+C {lab_pin.sym} 2320 970 2 0 {name=l9023 lab=VIN}
+C {lab_pin.sym} 2320 1000 2 0 {name=l9024 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 1400 0 0 {name=M27
+L=0.5
+W=300
+nf=30
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1480 1370 2 0 {name=l9025 lab=PDS}
+C {lab_pin.sym} 1440 1400 0 0 {name=l9026 lab=STBN}
+C {lab_pin.sym} 1480 1430 2 0 {name=l9027 lab=VSS}
+C {lab_pin.sym} 1480 1400 2 0 {name=l9028 lab=VSS}
+T {series switch under M4: opens the strong pull-down for the step; 300 um keeps the turn-on pull-down within 1.3x of M4 alone} 1400 1290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1400 0 0 {name=M33
+L=0.5
+W=400
+nf=40
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 220 1430 2 0 {name=l9029 lab=DS}
+C {lab_pin.sym} 180 1400 0 0 {name=l9030 lab=STBN}
+C {lab_pin.sym} 220 1370 2 0 {name=l9031 lab=VIN}
+C {lab_pin.sym} 220 1400 2 0 {name=l9032 lab=VIN}
+T {enable of the diode: 400 um passes its 40 mA start and drops under 0.1 V at the end} 140 1290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 620 1400 0 0 {name=M34
+L=0.5
+W=1500
+nf=150
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 640 1430 2 0 {name=l9033 lab=HS_GATE}
+C {lab_pin.sym} 600 1400 0 0 {name=l9034 lab=HS_GATE}
+C {lab_pin.sym} 640 1370 2 0 {name=l9035 lab=DS}
+C {lab_pin.sym} 640 1400 2 0 {name=l9036 lab=VIN}
+T {diode: a 1/3.33 copy of the 5 mm switch, wide so that it lifts the 9 pF gate to the level within about a cell} 560 1290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1400 0 0 {name=M35
+L=0.5
+W=60
+nf=6
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1060 1370 2 0 {name=l9037 lab=HS_GATE}
+C {lab_pin.sym} 1020 1400 0 0 {name=l9038 lab=ST}
+C {lab_pin.sym} 1060 1430 2 0 {name=l9039 lab=K1}
+C {lab_pin.sym} 1060 1400 2 0 {name=l9040 lab=VSS}
+T {sink enables: from the step (ST) until the segment's own turn-off command (HS_PU low)} 980 1290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 1400 0 0 {name=M36
+L=0.5
+W=40
+nf=4
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 1900 1370 2 0 {name=l9041 lab=K1}
+C {lab_pin.sym} 1860 1400 0 0 {name=l9042 lab=HS_PU}
+C {lab_pin.sym} 1900 1430 2 0 {name=l9043 lab=K2}
+C {lab_pin.sym} 1900 1400 2 0 {name=l9044 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 1400 0 0 {name=M37
+L=0.5
+W=320
+nf=32
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 2320 1370 2 0 {name=l9045 lab=K2}
+C {lab_pin.sym} 2280 1400 0 0 {name=l9046 lab=NBS}
+C {lab_pin.sym} 2320 1430 2 0 {name=l9047 lab=VSS}
+C {lab_pin.sym} 2320 1400 2 0 {name=l9048 lab=VSS}
+T {sink: 80x the 40 uA of step_bias, 3.2 mA. It holds the diode back, so that when the taps come the gate stands where the five switches saturate at 0.84 to 1.19 of the peak inductor current (commutation bench: 0.94 tt, 0.84 ss_cold, 1.19 ff_hot); the gate is then still rising toward the mirror point, about 53 mA over five} 2240 1290 0 0 0.25 0.25 {}
+C {ipin.sym} -200 440 0 0 {name=p9049 lab=HS_STEP}
+C {ipin.sym} -200 480 0 0 {name=p9050 lab=NBS}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 120 120 120 {}
-L 4 -120 -20 -120 120 {}
-L 4 120 -20 120 120 {}
+L 4 -120 160 120 160 {}
+L 4 -120 -20 -120 160 {}
+L 4 120 -20 120 160 {}
 L 4 120 0 140 0 {}
 T {VIN} 115 -6 0 1 0.2 0.2 {}
 L 4 120 20 140 20 {}
@@ -44,5 +44,11 @@ B 5 137.5 57.5 142.5 62.5 {name=HS_GATE dir=inout}
 B 5 137.5 77.5 142.5 82.5 {name=LS_GATE dir=inout}
 B 5 -142.5 77.5 -137.5 82.5 {name=LS_HOLD dir=in}
 B 5 -142.5 97.5 -137.5 102.5 {name=HS_HOLD dir=in}
+L 4 -140 120 -120 120 {}
+T {HS_STEP} -115 114 0 0 0.2 0.2 {}
+L 4 -140 140 -120 140 {}
+T {NBS} -115 134 0 0 0.2 0.2 {}
+B 5 -142.5 117.5 -137.5 122.5 {name=HS_STEP dir=in}
+B 5 -142.5 137.5 -137.5 142.5 {name=NBS dir=in}
 T {@symname} -60 125 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

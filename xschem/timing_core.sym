@@ -62,5 +62,8 @@ B 5 137.5 217.5 142.5 222.5 {name=LS_TAP3 dir=out}
 B 5 137.5 237.5 142.5 242.5 {name=LS_TAP4 dir=out}
 B 5 -142.5 37.5 -137.5 42.5 {name=HS4_GATE dir=in}
 B 5 -142.5 57.5 -137.5 62.5 {name=LS4_GATE dir=in}
+L 4 -140 80 -120 80 {}
+T {HS_STEP} -115 74 0 0 0.2 0.2 {}
+B 5 -142.5 77.5 -137.5 82.5 {name=HS_STEP dir=out}
 T {@symname} -60 265 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

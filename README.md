@@ -12,11 +12,11 @@ RANGE ─►│ compensat.│      └────────────┘   
         └───────────┘      ┌─────┴──────┐ RST │ two five-tap delay lines │────────────►│           │─►│ final drivers │
 CLK ──────────────────────►│ ramp       │────►│                          │◄────────────┴───────────┴──│ HS, LS        │
         ┌──────┐ bias      │ + one-shot │     └──────────────────────────┘  HS4_GATE, LS4_GATE sensed  └───────────────┘
-        │ bias │──────────►└────────────┘        decap on VIN and on AVIN: MIM with a damping resistor
-        └──────┘
+        │ bias │──────────►└────────────┘        step_bias (level of the common turn-off step) on VIN;
+        └──────┘                                         decap on VIN and on AVIN: MIM with a damping resistor
 ```
 
-A cycle starts on the rising edge of CLK. The ramp block turns it into a reset pulse RST of about 30 ns that discharges the ramp capacitor to its 0.3 V valley and sets the PWM latch. When RST ends, the high side turns on segment by segment; the comparator trips when the ramp crosses VC and resets the latch, and the high side turns off segment by segment. The low-side line starts only after a sensor on the last high-side gate sees that switch off; tap 0's own delay cell is the built-in dead time, and the same holds the other way round.
+A cycle starts on the rising edge of CLK. The ramp block turns it into a reset pulse RST of about 30 ns that discharges the ramp capacitor to its 0.3 V valley and sets the PWM latch. When RST ends, the high side turns on segment by segment; the comparator trips when the ramp crosses VC and resets the latch, and the high side turns off: first every high-side gate steps to a level at which the five switches together carry about the peak inductor current (the common turn-off step, biased by `step_bias`), then one delay cell later the taps turn the segments fully off one by one, so that each tap hands about a fifth of the current to the low side. The low-side line starts only after a sensor on the last high-side gate sees that switch off; tap 0's own delay cell is the built-in dead time, and the same holds the other way round.
 
 ## Pins
 
