@@ -16,8 +16,9 @@
 * that the inductor settles to equals the load, and the amplifier's settled FB, scaled by
 * the divider ratio read at the operating point, gives the output that the loop regulates
 * to. Trials with the real capacitors then correct VC alone, because the output ripple that
-* the network passes to VC moves the trip point. A secant step under secant_tolerance (1 mV)
-* also ends the search, because the secant leaves a small fraction of its step. A search that
+* the network passes to VC moves the trip point. A secant step under secant_tolerance (0.5 mV)
+* also ends the search, because the secant leaves a small fraction of its step; at 1 mV a
+* 0.52 mV secant step left 0.57 mA of drift in loadstep_1v8 at ss_cold. A search that
 * runs out of trials ends the run before any data is written, so its bench fails.
 *
 * The time step is limited to 0.5 ns. With 1 ns the mean of LX wandered by up to 9 mV from
@@ -57,7 +58,7 @@ end
 if $?tolerance = 0
   set tolerance = 0.2e-3
 end
-set secant_tolerance = 1e-3
+set secant_tolerance = 0.5e-3
 set max_step = 0.5n
 set trial = 0
 set real = 0

@@ -74,7 +74,9 @@ def characteristics(values, limits, run):
         else:
             held = bool(every) and all(limit.get("min", -np.inf) <= value <= limit.get("max", np.inf)
                                        for value in every)
-        gave_all = entry is not None and all(entry["values"].get(corner) for corner in limit.get("corners", CORNERS))
+        # a row over mismatch samples runs at the typical corner alone
+        wanted = limit.get("corners", ["tt"] if limit.get("samples") else CORNERS)
+        gave_all = entry is not None and all(entry["values"].get(corner) for corner in wanted)
         verdict = "yes" if held and gave_all else ("no" if every else "not measured")
         text = results.limit_text(limit) + (" (stretch)" if limit.get("stretch") else "")
         lines.append(f"| {limit.get('about', name)} | {name} | " + " | ".join(cells) + f" | {text} | {verdict} |")

@@ -178,7 +178,7 @@ the revised plan added (V1 to V4), stand below with their state.
        ss_cold and 78 % at ff_hot of a reference that keeps the step
        (``doc/failure_bounce_commutation.rst``). Open at ff_hot, and the
        low side has no step yet.
-     - ``commutation`` bench (level and each edge's bounce in mV, product and
+     - ``step_level`` row and ``commutation`` bench (level, and each edge's bounce in mV, product and
        reference, at every corner); ``bounce`` row, listed in
        ``signoff/pending``.
    * - W4
@@ -252,8 +252,8 @@ the revised plan added (V1 to V4), stand below with their state.
      - A slower gate slope cannot share the commutation.
      - Serious
      - Built as W3: the level, taken where segment 4 waits when tap 2
-       falls, is 0.94 of the peak at tt, 0.84 at ss_cold and 1.19 at ff_hot.
-     - ``commutation`` bench, ``level_ratio``; ``bounce`` row.
+       falls, is 0.94 of the peak at tt, 0.83 at ss_cold and 1.18 at ff_hot.
+     - ``step_level`` row (``commutation`` bench, ``level_pct``); ``bounce`` row.
    * - V2
      - The planned 2.5 ns dead time was shorter than its own chain.
      - Serious

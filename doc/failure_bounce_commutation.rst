@@ -71,12 +71,13 @@ commutation --corner C --samples 0``, sink of 320 um):
 corner        level  product, mV  reference, mV      ratio  low side
 ============  =====  ===========  =================  =====  ============
 tt            0.94   206          348                59 %   73 %
-ss_cold       0.84   116          228                51 %   71 %
-ff_hot        1.19   327          418                78 %   72 %
+ss_cold       0.83   116          228                51 %   71 %
+ff_hot        1.18   327          418                78 %   72 %
 ============  =====  ===========  =================  =====  ============
 
 The level is the five switches' saturation current at segment 4's gate when
-tap 2 falls, over the peak inductor current. Against the reference without
+tap 2 falls, over the peak inductor current; the ``step_level`` row holds it
+to 0.8 to 1.35. Against the reference without
 the step (316 mV at tt) the product's 206 mV is 65 %: part of the ratio comes
 from the reference's own step, which is why the product's and the reference's
 millivolts are printed beside every ratio. In the converter at tt,

@@ -72,3 +72,16 @@ writes, with the control block replaced by one transient of 3 or 4 us.
 The restart pins VC and the amplifier's first stage to their means. Pinning
 VC to its value at the CLK edge instead would put the ripple's phase into C2
 (27 pF behind 472 kOhm), which then decays over 13 us.
+
+A secant stop too loose for a light load
+----------------------------------------
+
+``loadstep_1v8`` at ss_cold gave no figure in ``.ci/run`` on commit 2fd1843:
+its real-capacitor trials stopped on a secant step of 0.52 mV, under the
+1 mV secant stop, and the output then moved by 0.57 mA through the output
+capacitor before the step, against the 0.5 mA rule. At 10 mA and 2.7 V the
+secant left a larger share of its step than the stop assumed. The secant stop
+is now 0.5 mV; ``signoff sim signoff/roundstep_buck.toml loadstep_1v8 --corner
+ss_cold --samples 0`` then took seven trials, ended 0.28 mV from the last VC
+and read 8.84 mV of undershoot. The other benches have not been rerun with
+the tighter stop.

@@ -60,7 +60,7 @@ def measure(columns, start, window, segments):
     return {
         "peak_a": peak,
         "level_a": level,
-        "level_ratio": level / peak,
+        "level_pct": 100.0 * level / peak,
         "hs_bounce_mv": product["hs"] * 1e3,
         "hs_reference_mv": reference["hs"] * 1e3,
         "hs_ratio_pct": 100.0 * product["hs"] / reference["hs"],

@@ -65,7 +65,7 @@ def test_known_ratios(case, order):
     assert figures["ls_ratio_pct"] == pytest.approx(100 * first[1] / second[1], rel=0.01)
     assert figures["peak_a"] == pytest.approx(PEAK, rel=0.01)
     assert figures["level_a"] == pytest.approx(5 * LEVEL_SEGMENT, rel=0.01)
-    assert figures["level_ratio"] == pytest.approx(5 * LEVEL_SEGMENT / PEAK, rel=0.01)
+    assert figures["level_pct"] == pytest.approx(100 * 5 * LEVEL_SEGMENT / PEAK, rel=0.01)
 
 
 def test_level_is_the_products(case):

@@ -481,6 +481,6 @@ C {lab_pin.sym} 2320 1370 2 0 {name=l9045 lab=K2}
 C {lab_pin.sym} 2280 1400 0 0 {name=l9046 lab=NBS}
 C {lab_pin.sym} 2320 1430 2 0 {name=l9047 lab=VSS}
 C {lab_pin.sym} 2320 1400 2 0 {name=l9048 lab=VSS}
-T {sink: 80x the 40 uA of step_bias, 3.2 mA. It holds the diode back, so that when the taps come the gate stands where the five switches saturate at 0.84 to 1.19 of the peak inductor current (commutation bench: 0.94 tt, 0.84 ss_cold, 1.19 ff_hot); the gate is then still rising toward the mirror point, about 53 mA over five} 2240 1290 0 0 0.25 0.25 {}
+T {sink: 80x the 40 uA of step_bias, 3.2 mA. It holds the diode back, so that when the taps come the gate stands where the five switches saturate at 0.83 to 1.18 of the peak inductor current (commutation bench: 0.94 tt, 0.83 ss_cold, 1.18 ff_hot); the gate is then still rising toward the mirror point, about 53 mA over five} 2240 1290 0 0 0.25 0.25 {}
 C {ipin.sym} -200 440 0 0 {name=p9049 lab=HS_STEP}
 C {ipin.sym} -200 480 0 0 {name=p9050 lab=NBS}

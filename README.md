@@ -39,52 +39,53 @@ Every figure below comes from the schematic, with estimated wire loads; no layou
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
 
-Figures from `.ci/run on a clean clone (signoff run signoff/roundstep_buck.toml)` of the circuit before the hold clamps of the power segments, with the earlier search and loop measurement; a dash means that the run gave no figure there, and `signoff/pending` gives the reason for every row that is not met.
+Figures from `.ci/run on commit 2fd1843, clean clone (signoff run signoff/roundstep_buck.toml)`; a dash means that the run gave no figure there, and `signoff/pending` gives the reason for every row that is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| regulates_typical | at least -3 %, at most 3 % | 0.02229 % | – | – | schematic |
-| staggers_1v8 | at most 0 cycles | 9 cycles | 0 cycles | 9 cycles | schematic |
-| staggers_1v0 | at most 0 cycles | 9 cycles | 0 cycles | 9 cycles | schematic |
-| accuracy_1v8 | at least -3 %, at most 3 % | 0.02229 % | 0.01104 % | 0.04066 % | schematic |
-| accuracy_1v0 | at least -3 %, at most 3 % | 0.05892 % | 0.04645 % | 0.08282 % | schematic |
-| accuracy_mismatch | at least -3 %, at most 3 % | -2.603 to 2.191 % (2 runs) | – | – | schematic |
-| bounce | at most 60 % | 79.73 % | 73.7 % | 85.01 % | schematic |
-| bounce_stretch | at most 50 % (stretch) | 79.73 % | 73.7 % | 85.01 % | schematic |
-| dead_time | at least 1.0 ns | 3.813 to 4.13 ns (4 runs) | 5.843 to 6.582 ns (4 runs) | 3.152 to 3.369 ns (4 runs) | schematic |
-| dead_time_mismatch | at least 1.0 ns | 3.878 to 4.069 ns (20 runs) | – | – | schematic |
-| efficiency | at least 80 % | 85.8 % | 89.71 % | 83.33 % | schematic |
-| efficiency_stretch | at least 90 % (stretch) | 85.8 % | – | – | schematic |
-| undershoot_1v8 | at most 60 mV | 9.992 mV | 8.449 mV | 11.61 mV | schematic |
-| undershoot_1v0 | at most 60 mV | 10.82 mV | 8.466 mV | 12.12 mV | schematic |
-| settling_1v8 | at most 40 us | 0 us | 0 us | 0 us | schematic |
-| settling_1v0 | at most 40 us | 6.5 us | 0 us | 11.5 us | schematic |
-| phase_margin_1v8 | at least 45 deg | – | – | – | – |
-| phase_margin_1v0 | at least 45 deg | – | – | – | – |
+| regulates_typical | at least -3 %, at most 3 % | 0.02461 % | – | – | schematic |
+| staggers_1v8 | at most 0 cycles | 0 cycles | 0 cycles | 0 cycles | schematic |
+| staggers_1v0 | at most 0 cycles | 0 cycles | 0 cycles | 0 cycles | schematic |
+| accuracy_1v8 | at least -3 %, at most 3 % | 0.02461 % | 0.005805 % | 0.03853 % | schematic |
+| accuracy_1v0 | at least -3 %, at most 3 % | 0.06283 % | 0.04962 % | 0.06557 % | schematic |
+| accuracy_mismatch | at least -3 %, at most 3 % | -2.603 to 2.193 % (2 runs) | – | – | schematic |
+| bounce | at most 60 % | 55.26 % | 50.56 % | 75.71 % | schematic |
+| bounce_stretch | at most 50 % (stretch) | 55.26 % | 50.56 % | 75.71 % | schematic |
+| dead_time | at least 1.0 ns | 3.724 to 4.085 ns (4 runs) | 5.924 to 6.591 ns (4 runs) | 3.049 to 3.346 ns (4 runs) | schematic |
+| dead_time_mismatch | at least 1.0 ns | 3.787 to 3.978 ns (20 runs) | – | – | schematic |
+| efficiency | at least 80 % | 84.56 % | 88.75 % | 82.35 % | schematic |
+| efficiency_stretch | at least 90 % (stretch) | 84.56 % | – | – | schematic |
+| undershoot_1v8 | at most 60 mV | – | – | – | – |
+| undershoot_1v0 | at most 60 mV | 9.614 mV | 8.547 mV | 11.34 mV | schematic |
+| settling_1v8 | at most 40 us | – | – | – | – |
+| settling_1v0 | at most 40 us | 0 us | 0 us | 9.035 us | schematic |
+| phase_margin_1v8 | at least 45 deg | 86.72 deg | 91.86 deg | 85.66 deg | schematic |
+| phase_margin_1v0 | at least 45 deg | 87.99 deg | 88.35 deg | 87.26 deg | schematic |
 | amplifier_stability | at least 45 deg | 124.7 to 132.5 deg (2 runs) | 130.1 to 137.1 deg (2 runs) | 120.7 to 127.9 deg (2 runs) | schematic |
 | bias_startup | at least 1 uA | 9.236 uA | 6.549 uA | 13.64 uA | schematic |
-| controller_current | at most 600 uA | 190.3 uA | – | – | schematic |
+| controller_current | at most 600 uA | 187.3 uA | – | – | schematic |
 | model_agreement | at most 2 pts | – | – | – | – |
-| delay_step_min | at least 0.7 ns | 0.8294 to 1.133 ns (2 runs) | 0.8826 to 1.113 ns (2 runs) | 0.7677 to 0.9974 ns (2 runs) | schematic |
-| delay_step_max | at most 1.4 ns | 0.9015 to 1.2 ns (2 runs) | 0.9659 to 1.271 ns (2 runs) | 0.8278 to 1.159 ns (2 runs) | schematic |
+| step_level | at least 80 %, at most 135 % | – | – | – | – |
+| delay_step_min | at least 0.7 ns | 0.8336 to 1.132 ns (2 runs) | 0.8804 to 1.113 ns (2 runs) | 0.7715 to 0.9973 ns (2 runs) | schematic |
+| delay_step_max | at most 1.4 ns | 0.9037 to 1.201 ns (2 runs) | 0.9684 to 1.276 ns (2 runs) | 0.8279 to 1.169 ns (2 runs) | schematic |
 
 <!-- end of results table -->
 
-The phase-margin rows of that run gave no value because ff_hot gave none. With the present loop measurement (a fit with a straight line over 50 us), `signoff sim signoff/roundstep_buck.toml loop_1v8 --samples 0` read 85.9 degrees at 79 kHz (tt), 91.5 degrees at 87 kHz (ss_cold) and 85.6 degrees at 61 kHz (ff_hot), and `loop_1v0` at ff_hot 86.5 degrees at 59 kHz. The hold clamps took `stagger_faults` to 0 in `steady_1v8` at all three corners and in four mismatch samples, and in `steady_1v0` at tt (`doc/failure_off_gate_kick.rst`). The accuracy_mismatch cell is the mean minus and plus three sigma over 10 samples.
+In that run `loadstep_1v8` at ss_cold gave no figure, so the whole `undershoot_1v8` and `settling_1v8` rows read as dashes: its settling search stopped on a 0.52 mV secant step and left 0.57 mA of drift against the 0.5 mA rule, and the run ended SIGNOFF FAIL on that void alone. The secant stop is now 0.5 mV (`bench/settle.spice`); with it `signoff sim signoff/roundstep_buck.toml loadstep_1v8 --corner ss_cold --samples 0` settled in seven trials and read 8.84 mV of undershoot and 0 us of settling. The `step_level` row was added after that run, because signoff runs no bench that no row uses and `commutation` had none; `signoff sim signoff/roundstep_buck.toml commutation --samples 0` read 93.6 % at tt, 83.5 % at ss_cold and 118.3 % at ff_hot. Neither change has been through a whole `.ci/run` yet. The accuracy_mismatch cell is the mean minus and plus three sigma over 10 samples.
 
 ## Bench start and simulation time
 
-Every converter bench finds its own steady state before its window, with `bench/settle.spice`. Each trial starts from an operating point solved at a CLK edge with the output capacitor, VC, the amplifier's first stage, the ramp, the latches and the inductor's valley current held, and runs six cycles. Held trials make the output capacitor 1 F and move VC until the inductor current settles on the load, and set the output from the amplifier's settled FB. They stop once a step is under 1 mV. Trials with the real capacitor then correct VC by the output's charging current, and stop when a step is under 0.2 mV or a secant step is under 1 mV. A search fails its run after six held and four real trials. `bounce` searches its two converters with held trials alone, because they cost about five times one converter (`doc/failure_bounce_time.rst`). Each run prints `settle_trials`, `settle_vc_mv` and `settle_vout_mv`, and its post script prints the drift through the output capacitor over the window, which must stay within 0.5 mA. Windows open 2 us after the restart: the steady window runs from 2 to 7 us and the bounce window from 2 to 5 us, the load step comes at 4 us of a 24 us run, and the loop window is the 50 us (100 periods) from 2 us. The time step is limited to 0.5 ns; with 1 ns the mean of LX moved by up to 9 mV from one cycle to the next (`doc/failure_settling_search.rst`).
+Every converter bench finds its own steady state before its window, with `bench/settle.spice`. Each trial starts from an operating point solved at a CLK edge with the output capacitor, VC, the amplifier's first stage, the ramp, the latches and the inductor's valley current held, and runs six cycles. Held trials make the output capacitor 1 F and move VC until the inductor current settles on the load, and set the output from the amplifier's settled FB. They stop once a step is under 1 mV. Trials with the real capacitor then correct VC by the output's charging current, and stop when a step is under 0.2 mV or a secant step is under 0.5 mV. A search fails its run after six held and four real trials. `bounce` searches its two converters with held trials alone, because they cost about five times one converter (`doc/failure_bounce_time.rst`). Each run prints `settle_trials`, `settle_vc_mv` and `settle_vout_mv`, and its post script prints the drift through the output capacitor over the window, which must stay within 0.5 mA. Windows open 2 us after the restart: the steady window runs from 2 to 7 us and the bounce window from 2 to 5 us, the load step comes at 4 us of a 24 us run, and the loop window is the 50 us (100 periods) from 2 us. The time step is limited to 0.5 ns; with 1 ns the mean of LX moved by up to 9 mV from one cycle to the next (`doc/failure_settling_search.rst`).
 
-In that run of `.ci/run` (`signoff run signoff/roundstep_buck.toml` inside it, eight runs at a time, one ngspice thread each) a steady run took 12 to 16 minutes (`steady_1v8` at tt: seven trials of 3 us and a 7 us window, about 28 us), a bounce run 23 to 27 minutes (it searched to 0.2 mV then, 1 mV now), a load-step run 18 to 22 minutes, a loop run about 22 minutes and a dead-time run about 7 minutes. The whole CI took 96 minutes of wall time and 686 CPU minutes, and ended SIGNOFF OPEN. That is over the 30 minutes that CI aims at, and the search is the reason: it simulates about 21 us before every window.
+In that run of `.ci/run` (`signoff run signoff/roundstep_buck.toml` inside it, eight runs at a time, one ngspice thread each) the spec check took 6,896 s and the whole CI 1 h 55 min of wall time (its last 25 minutes shared the free cores with four single-bench runs), over both the 90 minutes allowed and the 30 minutes aimed at. The longest runs were the six loop runs (50 us windows after the search), the three bounce runs (two converters in one circuit) and the six load steps; the search simulates about 21 us before every window.
 
-The bounce ratio of that run, with each stage's on-chip ground peak to peak:
+The bounce ratio of that run, with each stage's on-chip ground peak to peak. Both stages keep the common turn-off step, which also raises the reference's own bounce; the last columns give the same figures from `.ci/run` on commit 302555b, before the step (`doc/failure_bounce_commutation.rst`):
 
-| Corner | Product | Reference | Ratio | Mean inductor current, product / reference |
-|---|---|---|---|---|
-| tt | 291 mV | 366 mV | 79.7 % | 104.0 / 104.1 mA |
-| ss_cold | 184 mV | 249 mV | 73.7 % | 102.2 / 102.3 mA |
-| ff_hot | 358 mV | 421 mV | 85.0 % | 104.6 / 104.7 mA |
+| Corner | Product | Reference | Ratio | Mean inductor current, product / reference | Before the step: product, reference, ratio |
+|---|---|---|---|---|---|
+| tt | 218 mV | 394 mV | 55.3 % | 103.9 / 104.0 mA | 291 mV, 366 mV, 79.4 % |
+| ss_cold | 134 mV | 265 mV | 50.6 % | 102.1 / 102.2 mA | 182 mV, 248 mV, 73.5 % |
+| ff_hot | 345 mV | 456 mV | 75.7 % | 104.6 / 104.9 mA | 358 mV, 417 mV, 85.9 % |
 
 ## Running it
 
