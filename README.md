@@ -71,7 +71,7 @@ Figures from `.ci/run on commit 2fd1843, clean clone (signoff run signoff/rounds
 
 <!-- end of results table -->
 
-In that run `loadstep_1v8` at ss_cold gave no figure, so the whole `undershoot_1v8` and `settling_1v8` rows read as dashes: its settling search stopped on a 0.52 mV secant step and left 0.57 mA of drift against the 0.5 mA rule, and the run ended SIGNOFF FAIL on that void alone. The secant stop is now 0.5 mV (`bench/settle.spice`); with it `signoff sim signoff/roundstep_buck.toml loadstep_1v8 --corner ss_cold --samples 0` settled in seven trials and read 8.84 mV of undershoot and 0 us of settling. The `step_level` row was added after that run, because signoff runs no bench that no row uses and `commutation` had none; `signoff sim signoff/roundstep_buck.toml commutation --samples 0` read 93.6 % at tt, 83.5 % at ss_cold and 118.3 % at ff_hot. Neither change has been through a whole `.ci/run` yet. The accuracy_mismatch cell is the mean minus and plus three sigma over 10 samples.
+In that run `loadstep_1v8` at ss_cold gave no figure, so the whole `undershoot_1v8` and `settling_1v8` rows read as dashes: its settling search stopped on a 0.52 mV secant step and left 0.57 mA of drift against the 0.5 mA rule, and the run ended SIGNOFF FAIL on that void alone. The secant stop is now 0.5 mV (`bench/settle.spice`); with it `signoff sim signoff/roundstep_buck.toml loadstep_1v8 --corner ss_cold --samples 0` settled in seven trials and read 8.84 mV of undershoot and 0 us of settling. The `step_level` row was added after that run, because signoff runs no bench that no row uses and `commutation` had none; `signoff sim signoff/roundstep_buck.toml commutation --samples 0` read 93.6 % at tt, 83.5 % at ss_cold and 118.3 % at ff_hot. Neither change has been through a whole `.ci/run` yet; with the tighter stop, single `signoff sim` runs also gave `loadstep_1v8` 10.27 mV at tt and 11.66 mV at ff_hot, `loadstep_1v0` 8.55 mV at ss_cold, `steady_1v8` at ss_cold 88.73 % and `steady_1v0` at ff_hot 77.42 %, each settled in five to seven trials. The accuracy_mismatch cell is the mean minus and plus three sigma over 10 samples.
 
 ## Bench start and simulation time
 
