@@ -25,22 +25,6 @@
 .include environment.spice
 .include reference.spice
 
-* input device of a block fed by the bias block
-.param diffusion=0.29
-.subckt bias_input ib avin width=1 length=1
-xm ib ib avin avin sky130_fd_pr__pfet_g5v0d10v5 L={length} W={width} nf=1
-+ ad={width*diffusion} as={width*diffusion} pd={2*(width+diffusion)} ps={2*(width+diffusion)}
-.ends
-
-* one stage on its board, with its own bias block and the bias loads of the controller
-.subckt stage_bias avin vss ib_dly
-xbias avin vss ib_ea ib_cmp ib_ramp ib_dly bias
-xdecap_avin avin vss decap
-xload_ea ib_ea avin bias_input width=5 length=2
-xload_cmp ib_cmp avin bias_input width=4 length=1
-xload_ramp ib_ramp avin bias_input width=8 length=2
-.ends
-
 * level probe: one segment's high-side switch, outside the circuit, with the source-gate
 * voltage of segment 4 copied onto its gate g (by the deck's source egate) and 1 V across it.
 * Segment 4 holds the step's level until its own tap, so five times the probe's current when
@@ -64,16 +48,16 @@ ccmp_p cmp_p 0 60f
 crst_r rst_r 0 60f
 ccmp_r cmp_r 0 60f
 
-* product and reference, each on its own board
+* product and reference, each on its own board with its own bias block (environment.spice)
 xboard vin avin vss lx vout ref clk range board target={target} high=1 load_first={load} load_second={load}
-xbias avin vss ib_dly stage_bias
+xbias avin vss ib_dly controller_bias
 cdly ib_dly vss 60f
 xps vin vss lx cmp_p rst_p ib_dly power_stage
 egate probe_g 0 vol='vdd - (v(vin) - v(xps.hs_g4))'
 xprobe probe_g level_probe
 
 xboard_r vin_r avin_r vss_r lx_r vout_r ref_r clk_r range_r board target={target} high=1 load_first={load} load_second={load}
-xbias_r avin_r vss_r ib_dly_r stage_bias
+xbias_r avin_r vss_r ib_dly_r controller_bias
 cdly_r ib_dly_r vss_r 60f
 xps_r vin_r vss_r lx_r cmp_r rst_r ib_dly_r power_stage_reference
 egate_r probe_g_r 0 vol='vdd - (v(vin_r) - v(xps_r.hs_g4))'

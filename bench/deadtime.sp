@@ -8,7 +8,6 @@
 .param vout0={vout_high}
 .param range_level=1
 .param trim=0
-.param diffusion=0.29
 
 * operating point of the range
 * The duty estimate takes the winding and one switch with its bond wire in series. trim
@@ -77,22 +76,10 @@ xback rst_mid rst_out cmp_mid cmp_out cycle_drive start={start+short_period}
 + trip={2*ton - cut + duty*(pair_period - 2*period) - excess_per_volt*vout0 + back}
 .ends
 
-* input device of a block fed by the bias block
-.subckt bias_input ib avin width=1 length=1
-xm ib ib avin avin sky130_fd_pr__pfet_g5v0d10v5 L={length} W={width} nf=1
-+ ad={width*diffusion} as={width*diffusion} pd={2*(width+diffusion)} ps={2*(width+diffusion)}
-.ends
-
-* supplies
+* supplies, and the bias block with the controller's bias loads (environment.spice)
 xboard vin avin vss lx vout ref clk range board target={vout0} high={range_level}
 + load_first={load} load_second={load}
-xbias avin vss ib_ea ib_cmp ib_ramp ib_dly bias
-xdecap_avin avin vss decap
-
-* load the bias outputs with the input devices of the error amplifier, comparator and ramp
-xload_ea ib_ea avin bias_input width=5 length=2
-xload_cmp ib_cmp avin bias_input width=4 length=1
-xload_ramp ib_ramp avin bias_input width=8 length=2
+xbias avin vss ib_dly controller_bias
 
 * stimulus: two normal cycles, then the pairs
 vcmp_idle cmp0 0 {vdd}

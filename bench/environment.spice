@@ -40,3 +40,18 @@ cout co_c 0 {cout}
 viload vout load_m 0
 iload load_m 0 pwl(0 {load_first} {step_at} {load_first} {step_at+100n} {load_second})
 .ends
+
+* controller bias for the benches of the switching stage alone: the bias block on AVIN with
+* its decap, its amplifier, comparator and ramp outputs into those blocks' input devices, and
+* IB_DLY out to the stage
+.subckt bias_input ib avin width=1 length=1 diffusion=0.29
+xm ib ib avin avin sky130_fd_pr__pfet_g5v0d10v5 L={length} W={width} nf=1
++ ad={width*diffusion} as={width*diffusion} pd={2*(width+diffusion)} ps={2*(width+diffusion)}
+.ends
+.subckt controller_bias avin vss ib_dly
+xbias avin vss ib_ea ib_cmp ib_ramp ib_dly bias
+xdecap_avin avin vss decap
+xload_ea ib_ea avin bias_input width=5 length=2
+xload_cmp ib_cmp avin bias_input width=4 length=1
+xload_ramp ib_ramp avin bias_input width=8 length=2
+.ends
