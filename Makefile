@@ -1,13 +1,17 @@
 # roundstep-buck build and checks
 
-CELLS := bias error_amp compensator ramp comparator delay_cell timing_core predriver power_segment step_bias decap
+CELLS := bias error_amp compensator ramp comparator delay_cell tap_line gate_sensor_high gate_sensor_low latch_interlock step_driver timing_core predriver power_segment step_bias decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --preinit 'set top_is_subckt 1' --tcl 'set undo_type memory'
 CONFIG := signoff/roundstep_buck.toml
 
-.PHONY: all netlists sim test check results datasheet crossings clean
+LAYOUTS := predriver timing_core
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists
+.PHONY: all netlists layout layout-plots sim test check results datasheet crossings clean
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -20,7 +24,26 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@test -s $@ || (echo "no netlist for $*"; cat build/xschem/$*.log; exit 1)
 	@! grep -q "IS MISSING" $@ || (echo "missing symbol in $*"; exit 1)
 
-build/xschem/timing_core.spice: xschem/delay_cell.sch xschem/delay_cell.sym
+build/xschem/timing_core.spice: xschem/delay_cell.sch xschem/delay_cell.sym xschem/tap_line.sch xschem/tap_line.sym \
+  xschem/gate_sensor_high.sch xschem/gate_sensor_high.sym xschem/gate_sensor_low.sch xschem/gate_sensor_low.sym \
+  xschem/latch_interlock.sch xschem/latch_interlock.sym xschem/step_driver.sch xschem/step_driver.sym
+
+# draw each layout into build/layout; the script's last line reports Magic's DRC count
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
+	@mkdir -p build/layout
+	@echo "layout $*"
+	@rm -f $@
+	@$(MAGIC) $< build/layout > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	@test -s $@ || (echo "no layout for $*"; tail -20 build/layout/$*.log; exit 1)
+	@grep "^$*:" build/layout/$*.log
+
+build/layout/timing_core.gds: layout/delay_tap.tcl
+
+# small pictures of the layouts for the datasheet
+layout-plots: layout
+	$(PYTHON_EXE) doc/layout_plot.py $(LAYOUTS:%=build/layout/%.gds) --output doc/plots
 
 sim: netlists
 	signoff sim $(CONFIG) steady_1v8 --corner tt --samples 0
@@ -28,8 +51,8 @@ sim: netlists
 test:
 	python3 -m pytest -q tests
 
-check: netlists test
-	signoff run $(CONFIG)
+check: all test
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
 	@echo "pending rows:"
 	@cat signoff/pending
 

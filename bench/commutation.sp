@@ -80,7 +80,7 @@ xprobe_r probe_g_r level_probe
 + v(xps.ls_g0) v(xps.ls_g1) v(xps.ls_g2) v(xps.ls_g3) v(xps.ls_g4)
 + v(xps_r.hs_g0) v(xps_r.hs_g4) v(xps_r.ls_g0) v(xps_r.ls_g4)
 .csparam period={period}
-.options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
+.include solver.spice
 .control
 set num_threads=1
 let run_end = 2*period

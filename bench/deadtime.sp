@@ -35,28 +35,21 @@
 .param recovery_period={max(period, (duty_high*short_period + min_off)/(1 - duty_high))}
 .param pair_period={short_period + recovery_period}
 .param first_pair={2*period}
-.param pairs=8
-.param back0=0
-.param back1=0
-.param back2=0
-.param back3=0
-.param back4=0
-.param back5=0
-.param back6=0
-.param back7=0
-* First guess of the on-time that a short cycle gains over its cut, per volt of output.
+.param pairs=6
+* On-time that a short cycle gains over its cut, per volt of output.
 * The inductor current is still negative when the high side turns off, so the node stays
-* high until the low side is back on. The first run corrects every pair by its own drift.
+* high until the low side is back on. What a pair's recovery leaves of its drift is carried
+* into the next pair, because a first run to find every recovery trip cost a third of the bench.
 .param excess_per_volt=11n
 
 .csparam period={period}
 .csparam inductance={inductance}
 .csparam vout_high={vout_high}
 .csparam vout_low={vout_low}
-.csparam pairs={pairs}
-.csparam pair_period={pair_period}
-.csparam first_pair={first_pair}
-.csparam run_end={first_pair + pairs*pair_period}
+.param pairs_end={first_pair + pairs*pair_period}
+* Each run goes 10 ns past the last pair, so that the measurement finds the last pair's end
+* inside the data (at exactly its end the valley measures found nothing in 14 of 16 runs).
+.csparam sim_end={pairs_end + 10n}
 
 .include environment.spice
 
@@ -70,10 +63,10 @@ vcmp cmp_in cmp_out pwl({start+cmp_fall} 0 {start+cmp_fall+edge} {vdd}
 * short cycle cut at cut, then the cycle that returns its current
 * The pair holds the on-time of pair_period at the normal duty, so the delays from RST and
 * the comparator to the switches cancel and the recovery trips at about 2 ton - cut.
-.subckt pair_drive rst_in rst_out cmp_in cmp_out start=0 cut=0 back=0
+.subckt pair_drive rst_in rst_out cmp_in cmp_out start=0 cut=0
 xshort rst_in rst_mid cmp_in cmp_mid cycle_drive start={start} trip={cut}
 xback rst_mid rst_out cmp_mid cmp_out cycle_drive start={start+short_period}
-+ trip={2*ton - cut + duty*(pair_period - 2*period) - excess_per_volt*vout0 + back}
++ trip={2*ton - cut + duty*(pair_period - 2*period) - excess_per_volt*vout0}
 .ends
 
 * supplies, and the bias block with the controller's bias loads (environment.spice)
@@ -85,16 +78,17 @@ xbias avin vss ib_dly controller_bias
 vcmp_idle cmp0 0 {vdd}
 xc0 0 rst1 cmp0 cmp1 cycle_drive start=0 trip={ton}
 xc1 rst1 rst2 cmp1 cmp2 cycle_drive start={period} trip={ton}
-xp0 rst2 rst3 cmp2 cmp3 pair_drive start={first_pair} cut=0 back={back0}
-xp1 rst3 rst4 cmp3 cmp4 pair_drive start={first_pair + pair_period} cut=3n back={back1}
-xp2 rst4 rst5 cmp4 cmp5 pair_drive start={first_pair + 2*pair_period} cut=10n back={back2}
-xp3 rst5 rst6 cmp5 cmp6 pair_drive start={first_pair + 3*pair_period} cut=20n back={back3}
-xp4 rst6 rst7 cmp6 cmp7 pair_drive start={first_pair + 4*pair_period} cut=22n back={back4}
-xp5 rst7 rst8 cmp7 cmp8 pair_drive start={first_pair + 5*pair_period} cut=24n back={back5}
-xp6 rst8 rst9 cmp8 cmp9 pair_drive start={first_pair + 6*pair_period} cut=26n back={back6}
-xp7 rst9 rst10 cmp9 cmp10 pair_drive start={first_pair + 7*pair_period} cut=28n back={back7}
-rrst rst10 rst {drive_resistance}
-rcmp cmp10 cmp {drive_resistance}
+* The 10 ns pair ends before the first high-side tap (about 21 ns after RST) and tries an
+* aborted cycle; the pairs cut from 20 to 28 ns end just after the high side's start. Pairs cut
+* at 0 and 3 ns, which ended before it as well, were dropped to shorten the runs.
+xp0 rst2 rst3 cmp2 cmp3 pair_drive start={first_pair} cut=10n
+xp1 rst3 rst4 cmp3 cmp4 pair_drive start={first_pair + pair_period} cut=20n
+xp2 rst4 rst5 cmp4 cmp5 pair_drive start={first_pair + 2*pair_period} cut=22n
+xp3 rst5 rst6 cmp5 cmp6 pair_drive start={first_pair + 3*pair_period} cut=24n
+xp4 rst6 rst7 cmp6 cmp7 pair_drive start={first_pair + 4*pair_period} cut=26n
+xp5 rst7 rst8 cmp7 cmp8 pair_drive start={first_pair + 5*pair_period} cut=28n
+rrst rst8 rst {drive_resistance}
+rcmp cmp8 cmp {drive_resistance}
 
 * switching stage
 xps vin vss lx cmp rst ib_dly power_stage
@@ -110,7 +104,7 @@ xps vin vss lx cmp rst ib_dly power_stage
 + v(xps.hs_g0) v(xps.hs_g1) v(xps.hs_g2) v(xps.hs_g3) v(xps.hs_g4)
 + v(xps.ls_g0) v(xps.ls_g1) v(xps.ls_g2) v(xps.ls_g3) v(xps.ls_g4)
 
-.options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
+.include solver_power.spice
 .control
 set wr_singlescale
 set wr_vecnames
@@ -129,32 +123,13 @@ echo deadtime: 1.8 V on-time trim $&trim_found s
 alterparam trim = $&trim_found
 reset
 
-* find the recovery trip of every pair from its drift in a first run
-tran $&print_step $&run_end 0 $&max_step
-meas tran vin_mean avg v(vin) from=0 to=$&run_end
-let pair = 0
-while pair < pairs
-  let pair_start = first_pair + pair*pair_period
-  let pair_end = pair_start + pair_period
-  meas tran valley_start find i(v.xboard.vil) at=$&pair_start
-  meas tran valley_end find i(v.xboard.vil) at=$&pair_end
-  let back_found = -(valley_end - valley_start)*inductance/vin_mean
-  set index = "$&pair"
-  alterparam back$index = $&back_found
-  let pair = pair + 1
-end
-reset
-
 * run, and resample on the print step so that both ranges share one time axis
-tran $&print_step $&run_end 0 $&max_step
+tran $&print_step $&sim_end 0 $&max_step
 linearize v(vin) v(vss) i(v.xboard.vil) v(xps.hs_g0) v(xps.hs_g1) v(xps.hs_g2) v(xps.hs_g3) v(xps.hs_g4)
 + v(xps.ls_g0) v(xps.ls_g1) v(xps.ls_g2) v(xps.ls_g3) v(xps.ls_g4)
 set plot_high = $curplot
 
-* 1.0 V: trim the on-time, and keep the recovery trips of the 1.8 V pairs
-* The pairs of both ranges drift alike (in `signoff sim` of this bench at tt, 85 C, with a first
-* run for each range, the uncorrected drifts of each pair differed by under 6 mA between the
-* ranges), so the 1.0 V range is spared its own first run.
+* 1.0 V: trim the on-time and run the same pairs
 alterparam vout0 = $&vout_low
 alterparam range_level = 0
 alterparam trim = 0
@@ -167,7 +142,7 @@ let trim_found = -(valley_end - valley_start)*inductance/vin_mean
 echo deadtime: 1.0 V on-time trim $&trim_found s
 alterparam trim = $&trim_found
 reset
-tran $&print_step $&run_end 0 $&max_step
+tran $&print_step $&sim_end 0 $&max_step
 linearize v(vin) v(vss) i(v.xboard.vil) v(xps.hs_g0) v(xps.hs_g1) v(xps.hs_g2) v(xps.hs_g3) v(xps.hs_g4)
 + v(xps.ls_g0) v(xps.ls_g1) v(xps.ls_g2) v(xps.ls_g3) v(xps.ls_g4)
 set plot_low = $curplot

@@ -15,12 +15,15 @@ xboard vin avin vss lx vout ref clk range board target={target} high=1 load_firs
 xdut vin avin vss lx vout ref clk range roundstep_buck
 
 * analysis
-.options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
+.include solver_power.spice
 .include saves.spice
-.include settle.spice
+* The window ends 12 us after the step: in the .ci/run on commit ddb6339 the output's lowest
+* point came 4.5 to 7.5 us after the step at every corner of both ranges, and its 2 us means were
+* rising again by 10 us after it.
 .control
-tran 100p 24u 0 $max_step
+set window = 16u
 .endc
+.include settle.spice
 
 * measures
 .control

@@ -15,7 +15,9 @@ xboard vin avin vss lx vout ref clk range board target={target} high=0 load_firs
 xdut vin avin vss lx vsense ref clk range roundstep_buck
 
 * tones on a 20 kHz grid, no second-order product on a tone
-* The grid reaches down to 20 kHz because the crossover falls below 40 kHz at ff_hot.
+* The window is 100 periods (50 us), one period of the lowest tone. The crossover falls to about
+* 40 kHz at ff_hot, where a grid from 40 kHz read the lowest tone at 0.98 or 1.13 from one run
+* to the next and bracketed 0 dB in two runs of four (doc/failure_loop_tones.rst).
 vtone1 tone1 vout sin(0 {tone} 20k)
 vtone2 tone2 tone1 sin(0 {tone} 60k)
 vtone3 tone3 tone2 sin(0 {tone} 100k)
@@ -24,15 +26,18 @@ vtone5 vsense tone4 sin(0 {tone} 260k)
 
 * analysis
 * The search runs without the tones, and they start with the measured run at 0.5 mV each,
-* which keeps the output's drift from their start transient under the settling rule.
-.options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
+* which keeps the output's drift from their start transient under the settling rule. The
+* measured run takes chgtol at 1e-12 and a 1 ns step limit, which cost about half as much as
+* the search's settings (doc/failure_ci_time.rst).
+.include solver_power.spice
 .include saves.spice
 .save v(vsense)
 .include settle.spice
 .control
 alterparam tone = 0.5m
 reset
-tran 100p 52.05u 0 $max_step
+option chgtol=1e-12
+tran 100p 52.05u 0 1n
 .endc
 
 * measures

@@ -30,6 +30,44 @@ cstep HS_STEP VSS 200f
 cnbs NBS VSS 200f
 ctap_hs HS_TAP0 VSS 600f
 ctap_ls LS_TAP0 VSS 600f
+
+* estimated wire loads as in the product: each tap line to its predriver, and the sense lines from
+* segment 4's gates back to the timing core; taps 1 to 4 drive no predriver here but keep their
+* lines, so the timing core sees the product's loads
+ctap_hs0 HS_TAP0 VSS 150f
+ctap_hs1 HS_TAP1 VSS 150f
+ctap_hs2 HS_TAP2 VSS 150f
+ctap_hs3 HS_TAP3 VSS 150f
+ctap_hs4 HS_TAP4 VSS 150f
+ctap_ls0 LS_TAP0 VSS 150f
+ctap_ls1 LS_TAP1 VSS 150f
+ctap_ls2 LS_TAP2 VSS 150f
+ctap_ls3 LS_TAP3 VSS 150f
+ctap_ls4 LS_TAP4 VSS 150f
+csense_hs HS_G4 VSS 100f
+csense_ls LS_G4 VSS 100f
+
+* estimated wire loads: each predriver's outputs run to its segment's final drivers
+chs_pu0 HS_PU0 VSS 40f
+chs_pd0 HS_PD0 VSS 40f
+chs_pu1 HS_PU1 VSS 40f
+chs_pd1 HS_PD1 VSS 40f
+chs_pu2 HS_PU2 VSS 40f
+chs_pd2 HS_PD2 VSS 40f
+chs_pu3 HS_PU3 VSS 40f
+chs_pd3 HS_PD3 VSS 40f
+chs_pu4 HS_PU4 VSS 40f
+chs_pd4 HS_PD4 VSS 40f
+cls_pu0 LS_PU0 VSS 40f
+cls_pd0 LS_PD0 VSS 40f
+cls_pu1 LS_PU1 VSS 40f
+cls_pd1 LS_PD1 VSS 40f
+cls_pu2 LS_PU2 VSS 40f
+cls_pd2 LS_PD2 VSS 40f
+cls_pu3 LS_PU3 VSS 40f
+cls_pd3 LS_PD3 VSS 40f
+cls_pu4 LS_PU4 VSS 40f
+cls_pd4 LS_PD4 VSS 40f
 .ends
 
 * the same top level around the reference stage

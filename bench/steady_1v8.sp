@@ -14,17 +14,14 @@ xboard vin avin vss lx vout ref clk range board target={target} high=1 load_firs
 xdut vin avin vss lx vout ref clk range roundstep_buck
 
 * analysis
-.options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
+.include solver_power.spice
 .include saves.spice
-.include settle.spice
 .control
-tran 100p 7u 0 $max_step
+set window = 7u
 .endc
+.include settle.spice
 
 * measures
-.control
-set unit = 1
-.endc
 .include probes.spice
 .control
 wrdata steady.txt clk vin vss hs0 hs1 hs2 hs3 hs4 ls0 ls1 ls2 ls3 ls4 vout iload vcin ibat vdecap il iavin vc

@@ -45,7 +45,12 @@ cdly ib_dly 0 60f
 .save v(vin)
 + v(xps.hs_tap0) v(xps.hs_tap1) v(xps.hs_tap2) v(xps.hs_tap3) v(xps.hs_tap4)
 + v(xps.ls_tap0) v(xps.ls_tap1) v(xps.ls_tap2) v(xps.ls_tap3) v(xps.ls_tap4)
-.options method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
+.include solver.spice
+* rshunt: 1 Tohm from every node to ground (3.6 pA at VIN), so that KLU's pivots stay sound where
+* the timing core's extraction (signoff/timing_core.toml) joins nodes by couplings down to 1e-18 F.
+* In the converter decks the shunts stopped loop_1v8's search at its second trial ("Timestep too
+* small" at 0.2 ps) on the schematic as well, so only this deck sets them.
+.options rshunt=1e12
 .control
 set num_threads=1
 tran 20p 360n 0 50p
@@ -77,11 +82,24 @@ if failed > 0
   quit 1
 end
 
-* report every step, then the figures
+* report every step, then the figures; the spread is the largest difference between two steps
+* of one line and edge, which the layout must hold equal
 echo "tap steps in ns (hs rise, hs fall, ls rise, ls fall) $&steps"
 let step_min_ns = vecmin(steps)
 let step_max_ns = vecmax(steps)
+let step_spread_ns = 0
+let group = 0
+while group < 4
+  let first = 4*group
+  let last = first + 3
+  let spread = vecmax(steps[first,last]) - vecmin(steps[first,last])
+  if spread > step_spread_ns
+    let step_spread_ns = spread
+  end
+  let group = group + 1
+end
 echo "step_min_ns = $&step_min_ns"
 echo "step_max_ns = $&step_max_ns"
+echo "step_spread_ns = $&step_spread_ns"
 .endc
 .end

@@ -106,8 +106,9 @@ Cases of the second reading
        from the moment its line starts until its last gate is sensed on, and
        the other line is released only when the command, every tap and the
        last gate of this side are off.
-     - ``deadtime`` drives pulses of 0, 3 and 10 ns after the reset and
-       prints the least dead time of the run.
+     - ``deadtime`` drives pulses cut 10 ns after the reset (before the
+       first high-side tap) and 20 to 28 ns after it, and prints the least
+       dead time of the run.
    * - 2
      - Power-up with the output pre-charged: until the amplifier wakes, the
        reset latch keeps the low side on and discharges the output, and with
@@ -119,9 +120,16 @@ Cases of the second reading
    * - 3
      - The bounce and dead-time limits are set on the extracted core, while
        the benches simulate the schematic.
-     - Not built yet: the drawn core and its extraction do not exist. The
-       figures printed now come from the schematic and say so.
-     - Listed in ``signoff/pending`` as ``extracted_core``.
+     - In part: ``timing_core`` and ``predriver`` are drawn (``layout/``) and
+       judged alone, but the converter benches simulate their schematics.
+       With the timing core's extraction, ``steady_1v8`` at ff_hot gave 8
+       stagger faults in 9 cycles and the runs took about twice as long; with
+       the predriver's extraction the two-stage commutation bench took 38
+       Newton iterations a time point and did not finish
+       (``failure_timing_core_extraction.rst``, ``failure_ci_time.rst``).
+     - ``signoff/timing_core.toml`` and ``signoff/predriver.toml`` (DRC, LVS,
+       extraction and the cell's own row); listed in ``signoff/pending`` as
+       ``extracted_core`` and ``drawn_delay_step``.
    * - 4
      - A stand-in current for the bias block makes the dead time ignore the
        bias spread over corners and mismatch.
@@ -177,7 +185,10 @@ the revised plan added (V1 to V4), stand below with their state.
        ``power_segment``); the high-side edge reads 59 % at tt, 51 % at
        ss_cold and 78 % at ff_hot of a reference that keeps the step
        (``doc/failure_bounce_commutation.rst``). Open at ff_hot, and the
-       low side has no step yet.
+       low side has no step yet. A third attempt (a lead cell, a weaker
+       sink, a slower line; none kept) showed the tap step at 85 C, 0.77 to
+       0.83 ns, as what holds ff_hot at 71 to 78 %: a line at 1.05 to 1.10 ns
+       read 58 % there, but over 1.4 ns at -20 C.
      - ``step_level`` row and ``commutation`` bench (level, and each edge's bounce in mV, product and
        reference, at every corner); ``bounce`` row, listed in
        ``signoff/pending``.
@@ -186,9 +197,17 @@ the revised plan added (V1 to V4), stand below with their state.
      - Serious
      - The delay cell's starving devices, MIM and restoring inverter were
        resized: 0.95 to 1.02 ns at tt, 0.75 to 1.27 ns over every corner and
-       temperature end.
+       temperature end on the schematic. Drawn, the X node's wiring makes the
+       steps 1.26 to 2.10 ns; a starving pair of 15 / 7.6 um gives 0.74 to
+       1.29 ns extracted (``signoff run signoff/timing_core.toml`` on the
+       sources of commit b9a7bce) but 0.50 to 0.71 ns on the schematic, so it
+       waits for the converter benches to simulate the extraction
+       (``failure_timing_core_extraction.rst``).
      - ``delay_step_min`` and ``delay_step_max`` rows of the project's own
-       configuration, on ``bench/taps.sp``.
+       configuration, on ``bench/taps.sp`` with the schematic core, and
+       ``step_spread`` of ``signoff/timing_core.toml``; the planted faults
+       ``tests/faults/delay_bias_mirror.patch`` must fail ``delay_step_max``
+       and ``tests/faults/tap_cell_mismatch.patch`` ``step_spread``.
    * - W5
      - Dead time 6.7 ns at tt against a 2.5 ns plan.
      - Serious
@@ -232,8 +251,9 @@ the revised plan added (V1 to V4), stand below with their state.
      - Open as written: the tones still start at phase zero with the measured
        run, 2 us before the window. Their start tail no longer reaches the
        figure, because ``loopgain.py`` reads the tones from one fit with a
-       constant and a straight line over a 50 us window on a 20 kHz grid
-       (``failure_loop_tones.rst``). Before, ff_hot gave no crossover.
+       constant and a straight line over the window (``failure_loop_tones.rst``;
+       now 25 us on a 40 kHz grid, ``failure_ci_time.rst``). Before the fit,
+       ff_hot gave no crossover.
      - ``phase_margin`` rows; ``tests/test_loopgain.py``.
    * - W11
      - Records named no runs.
@@ -269,7 +289,12 @@ the revised plan added (V1 to V4), stand below with their state.
      - Serious
      - Each window opens 2 us after the search. The search and the windows
        limit the step to 0.5 ns instead of 0.2 ns, held trials stop at 1 mV
-       and a secant step under 1 mV ends the search, and the 1.0 V range of
+       and a secant step under 0.5 mV ends the search, the 1.0 V range of
        ``deadtime`` reuses the recovery trips of the 1.8 V pairs
-       (``failure_settling_search.rst``).
+       (``failure_settling_search.rst``), and every deck uses ngspice's KLU
+       solver instead of SPARSE 1.3. ``.ci/run`` on commit f11a6aa (sources) took
+       1 h 23 min and 35,000 CPU seconds, within the 90 minutes but not the
+       plan's 60 to 65; before KLU the run on commit 2fd1843 took 1 h 55 min
+       and 48,400 CPU seconds, part of it beside other runs, and the CI of
+       commit 60a8378 took 99 minutes.
      - The CI wall time in the README.

@@ -95,3 +95,64 @@ of current left in the high side. The low side's turn-off (about 72 % at every
 corner) is the next edge to share in the same way; it has no step yet. The
 figures of the ``bounce`` row come from the CI run that follows this change;
 ``signoff/pending`` carries them.
+
+Attempt 3: more lead, a lower level, a slower line
+--------------------------------------------------
+
+Three changes were tried at ff_hot, each on a copy of the project with
+``signoff sim signoff/roundstep_buck.toml commutation --corner C --samples 0``
+(the copies are not committed). The figure is the high-side edge's ratio of
+the product to the reference; the circuit as committed reads 59.3 % at tt
+(206 / 348 mV, level 93.6 %), 50.9 % at ss_cold and 78.2 % at ff_hot.
+
+* A lead cell: one more delay cell between HS_ON and tap 0, so that the step
+  leads tap 0 by two cells. ff_hot 74.8 % (310 / 415 mV, level 104.6 %), tt
+  53.4 % (185 / 347 mV, level 85.1 %), ss_cold 45.5 % (100 / 220 mV), but the
+  level at ss_cold fell to 67.7 %, under the 80 % of ``step_level``.
+* A weaker sink (M37 at 240 and 180 um instead of 320 um): ff_hot level
+  104.8 and 93.3 %, ratio 74.0 and 71.4 % (303 / 409 and 286 / 400 mV); at tt
+  the level fell to 83.0 and 74.0 %.
+* A slower delay line: the delay cells' starving devices at 0.77 of their
+  width (M1 6.5 um, M4 3.35 um). The ``taps`` bench then read steps of 1.05 to
+  1.10 ns at ff_hot and 85 C, where the committed line gives 0.77 to 0.83 ns,
+  and the ratio fell to 58.3 % at ff_hot (241 / 413 mV) and 46.4 % at tt
+  (160 / 345 mV). At -20 C the same line gave 1.32 to 1.69 ns, over the
+  1.4 ns of ``delay_step_max`` at every corner, so it was not kept either.
+
+What the waveforms show at ff_hot (with the lead cell): the gates leave 0 V
+1.2 ns after HS_ON falls (the step's six inverters and the enable) and sit at
+a source-gate voltage of 1.37 V from 3.2 ns, where the five switches carry
+about 0.36 A against the 0.34 A peak. LX starts down only when tap 0 turns
+segment 0 off, lands 1.9 ns later with segments 2 to 4 still at the level
+(about 0.22 A), and the on-chip ground dips to -226 mV while those three turn
+off within the next 1.5 ns; the reference dips to -311 mV. The ground then
+rings with a half period of about 3 ns (dip at 6.4 ns, peak at 9.4 ns after
+HS_ON), about 170 MHz.
+
+Cause, as far as these runs show: the step of the line, not the level. A
+staircase of five equal current steps spaced by a step t passes
+abs(sin(5 pi f t) / (5 sin(pi f t))) of a single step's excitation at a
+resonance f: at 170 MHz that is 0.44 at 0.77 ns, 0.18 at 1.0 ns and 0.12 at
+1.05 ns. The line's step falls by 22 to 29 % from -20 C to 85 C at every
+corner (``taps`` in the ``.ci/run`` on commit 2fd1843: 1.00 to 1.28 ns at
+-20 C, 0.77 to 0.97 ns at 85 C), because the beta multiplier's current that
+starves the cells rises with temperature; the corners themselves move it by
+only 10 to 15 %. ff_hot runs at 85 C, so its bounce sees the shortest step.
+
+Next: a delay-line bias whose step stays near 1.0 to 1.1 ns from -20 C to
+85 C, checked on ``taps`` at the six corner and temperature points, then on
+``commutation`` and ``bounce``. W4 (the step must track VIN over R for the
+crossings) asks for a new bias of the line as well, so both are one change.
+One such bias was tried on ``taps`` alone (a copy, not committed): the
+line's current taken from VIN through 600 um of high-R poly into the NB
+diode, and copied into a PMOS diode for PB. The step then rose by up to 8 %
+from -20 C to 85 C instead of falling, but the offset of the diode made it
+follow VIN: with the resistor not yet scaled the steps were 2.32 to 2.58 ns
+at tt, 2.78 to 3.52 ns at ss_cold (2.7 V) and 1.99 to 2.25 ns at ff_hot, both
+temperatures each. The largest step over the least at ff_hot and 85 C, 3.52
+over 2.10 ns, is 1.68, more than the 1.4 that a line held between 1.0 and
+1.4 ns allows, so no resistor puts ff_hot near 1.0 ns while ss_cold stays
+under 1.4 ns. A current set as C VIN f from a MIM switched by CLK would make
+the step a ratio of capacitors over the clock period, free of VIN, R and
+temperature; that is the change to build next.
+The ``bounce`` row stays pending with its best figure, 75.7 % at ff_hot.

@@ -85,3 +85,50 @@ is now 0.5 mV; ``signoff sim signoff/roundstep_buck.toml loadstep_1v8 --corner
 ss_cold --samples 0`` then took seven trials, ended 0.28 mV from the last VC
 and read 8.84 mV of undershoot. The other benches have not been rerun with
 the tighter stop.
+
+Held steps that overshot, and a stop on the current
+---------------------------------------------------
+
+``signoff sim signoff/roundstep_buck.toml loadstep_1v0 --corner ff_hot
+--samples 0`` and ``loop_1v0 --corner ss_cold`` ran out of their six held
+trials on the sources of this note's first commit (chgtol 1e-13). The current
+that each trial read lay on one line against VC, within about 1 mA (5.7 mA/mV
+at ff_hot against a modulator gain over r_loop of 5.2 mA/mV, 7.0 against 7.5
+at ss_cold), but the steps did not follow it. Two rules sent them past the
+answer: the extrapolation of held steps that shrink by a steady ratio
+multiplied a step of 1.39 mV into 5.4 mV, and the loop resistance read from
+the valley ratio (0.46 to 1.86 ohm) scaled other steps by up to 2.6. The trial
+right after a far step read its current up to 13 mA off the line of the later
+trials.
+
+Fix: near the answer a held step uses the modulator gain over r_loop, or the
+secant of the last two trials where both started from a near step, between a
+quarter and 1.5 times that slope. The extrapolation of shrinking steps is
+gone. The held phase then ended in three or four trials in every run tried
+(steady_1v8 at tt and ss_cold, steady_1v0 at ff_hot, loadstep_1v8 at tt and
+ss_cold, loadstep_1v0 and loop_1v0 at ff_hot, loop_1v0 at ss_cold, loop_1v8
+at tt and ff_hot).
+
+The real-capacitor trials now end on the current, as review finding X5 asks:
+the first trial whose inductor current over its last two cycles meets the load
+within 0.4 mA is kept, and the window opens from that trial without a further
+step, so the drift rule of the measurement judges the state that the search
+measured. Near the answer that reading scatters by up to 0.4 mA from trial to
+trial (steady_1v8 at tt read -0.42, +0.38 and -0.16 mA at VCs 0.1 mV apart),
+over four cycles as over two, which sets the tolerance. The first real step
+takes the current to answer 0.6 times the modulator gain over r_loop: the
+secants of the first two real trials were 0.60 to 0.63 of it at 1.8 V and
+100 mA at every corner, 0.45 for loop_1v0 at ss_cold and 0.36 for
+loadstep_1v0 at ff_hot. A secant replaces that guess only between trials at
+least 0.2 mV apart.
+
+A deck with a window (steady, load step, bounce) runs its real trials as the
+start of the window: each pauses after six cycles (``stop when``), and a kept
+trial resumes into the window, so the window no longer repeats the trial's
+first 3 us. The loop benches rerun the kept trial with their tones on.
+
+Tried and not kept: a held output made of the real capacitor with 1 F behind
+0.1 ohm, so that the held trials would keep the switching ripple that moves
+VC between the held and the real answer. At tt it put the held answer 3.8 mV
+from the real one (1.3 mV with 1 F alone), and at ss_cold the held trials ran
+out.

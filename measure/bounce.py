@@ -15,9 +15,9 @@ def mean(time, values, begin, end):
     return waveform.integral(time, values, begin, end) / (end - begin)
 
 
-def ground_bounce(columns, start, label):
-    """Peak-to-peak on-chip ground and mean inductor current over whole CLK cycles in which
-    every segment turns on."""
+def ground_bounce(columns, start, label, output_capacitance):
+    """Peak-to-peak on-chip ground, mean inductor current and output drift over whole CLK cycles
+    in which every segment turns on."""
     time = columns["time"]
     waveform.check_window(time, start)
     edges = waveform.clock_edges(time, columns["clk"])
@@ -41,8 +41,9 @@ def ground_bounce(columns, start, label):
     middle = edges[(edges.size - 1) // 2]
     bounce = waveform.peak_to_peak(time, columns["vss"], first, last)
     current = mean(time, columns["il"], first, last)
+    drift_ma = waveform.output_drift(time, columns["vout"], output_capacitance, first, last)
     waveform.log(NAME, f"{label}: {edges.size - 1} cycles from {first:g} s, "
-                       f"ground {bounce * 1e3:.2f} mV peak to peak")
+                       f"ground {bounce * 1e3:.2f} mV peak to peak, output drift {drift_ma:.4f} mA")
     waveform.log(NAME, f"{label}: inductor {current * 1e3:.2f} mA, "
                        f"{mean(time, columns['il'], first, middle) * 1e3:.2f} mA before {middle:g} s "
                        f"and {mean(time, columns['il'], middle, last) * 1e3:.2f} mA after it")
@@ -52,12 +53,14 @@ def ground_bounce(columns, start, label):
     if bounce < MIN_BOUNCE:
         raise MeasureError(f"{label}: the on-chip ground moves by {bounce * 1e3:.3g} mV, "
                            f"less than {MIN_BOUNCE * 1e3:g} mV")
-    return bounce, current
+    waveform.check_drift(drift_ma, label)
+    return bounce, current, drift_ma
 
 
-def measure(product, reference, start):
-    product_bounce, product_current = ground_bounce(product, start, "product")
-    reference_bounce, reference_current = ground_bounce(reference, start, "reference")
+def measure(product, reference, start, output_capacitance):
+    product_bounce, product_current, product_drift = ground_bounce(product, start, "product", output_capacitance)
+    reference_bounce, reference_current, reference_drift = ground_bounce(reference, start, "reference",
+                                                                         output_capacitance)
 
     # compare the stages at one load
     difference = product_current - reference_current
@@ -71,6 +74,8 @@ def measure(product, reference, start):
         "reference_mv": reference_bounce * 1e3,
         "il_product_ma": product_current * 1e3,
         "il_reference_ma": reference_current * 1e3,
+        "drift_product_ma": product_drift,
+        "drift_reference_ma": reference_drift,
     }
 
 
@@ -79,15 +84,16 @@ def main(argv):
     parser.add_argument("--product", help="product wrdata file, relative to SIGNOFF_DIR (default bounce_product.txt)")
     parser.add_argument("--reference", help="reference wrdata file, relative to SIGNOFF_DIR (default bounce_reference.txt)")
     parser.add_argument("--start", type=float, default=0.0, help="window start in seconds")
+    parser.add_argument("--cout", type=float, default=20e-6, help="output capacitance in farads")
     options = parser.parse_args(argv)
 
-    vectors = ["clk", "il"] + waveform.gate_vectors()
+    vectors = ["clk", "il", "vout"] + waveform.gate_vectors()
     loaded = []
     for default, given in (("bounce_product.txt", options.product), ("bounce_reference.txt", options.reference)):
         path = waveform.data_path(default, given)
         waveform.log(NAME, f"reading {path}")
         loaded.append(waveform.load(path, vectors))
-    waveform.print_figures(measure(loaded[0], loaded[1], options.start))
+    waveform.print_figures(measure(loaded[0], loaded[1], options.start, options.cout))
     return 0
 
 

@@ -10,7 +10,6 @@ from waveform import MeasureError
 
 NAME = "efficiency"
 VECTORS = ["clk", "vout", "iload", "vcin", "ibat", "vdecap", "il", "iavin"]
-DRIFT_LIMIT_MA = 0.5
 BALANCE_LIMIT_MA = 1.0
 MIN_RIPPLE_SHARE = 0.5
 
@@ -77,14 +76,10 @@ def measure(columns, start, target, capacitance, inductance):
     waveform.log(NAME, f"{edges.size - 1} cycles from {first:g} s to {last:g} s")
 
     # check settling and read the controller current
-    vout_first = waveform.value_at(time, columns["vout"], first)
-    vout_last = waveform.value_at(time, columns["vout"], last)
-    drift_ma = capacitance["vout"] * (vout_last - vout_first) / length * 1e3
     iq_ua = waveform.integral(time, columns["iavin"], first, last) / length * 1e6
+    drift_ma = waveform.output_drift(time, columns["vout"], capacitance["vout"], first, last)
     waveform.log(NAME, f"output drift {drift_ma:.4f} mA through the output capacitor, AVIN {iq_ua:.2f} uA")
-    if abs(drift_ma) > DRIFT_LIMIT_MA:
-        raise MeasureError(f"the output has not settled: it moves by {drift_ma:.3f} mA through the "
-                           f"output capacitor, more than {DRIFT_LIMIT_MA} mA")
+    waveform.check_drift(drift_ma)
     check_inductor(columns, edges, inductance, drift_ma)
 
     # balance the energy

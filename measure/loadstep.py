@@ -12,7 +12,6 @@ NAME = "loadstep"
 BEFORE = 2e-6
 BAND = 0.01
 MIN_STEP = 0.2
-DRIFT_LIMIT_MA = 0.5
 MIN_RIPPLE = 0.2e-3
 
 
@@ -56,9 +55,10 @@ def measure(columns, step, end, output_capacitance, period=500e-9):
     early = waveform.integral(time, vout, step - BEFORE, middle)
     late = waveform.integral(time, vout, middle, step)
     drift_ma = output_capacitance * (late - early) / (0.5 * BEFORE) ** 2 * 1e3
-    if abs(drift_ma) > DRIFT_LIMIT_MA:
+    waveform.log(NAME, f"output drift {drift_ma:.4f} mA through the output capacitor before the step")
+    if abs(drift_ma) > waveform.DRIFT_LIMIT_MA:
         raise MeasureError(f"the output has not settled before the step: it moves by {drift_ma:.3f} mA "
-                           f"through the output capacitor, more than {DRIFT_LIMIT_MA} mA")
+                           f"through the output capacitor, more than {waveform.DRIFT_LIMIT_MA} mA")
 
     # require switching ripple in every period of the lead-in
     # The output ripple is 1 to 2 mV at every corner, so a flat output is held by something
@@ -97,7 +97,7 @@ def measure(columns, step, end, output_capacitance, period=500e-9):
     settle = settle_time(time, vout, step, end, level)
     if settle is None:
         raise MeasureError("vout is outside 1 % of its level before the step at the end of the run")
-    return {"undershoot_mv": undershoot * 1e3, "settle_us": settle * 1e6}
+    return {"undershoot_mv": undershoot * 1e3, "settle_us": settle * 1e6, "drift_ma": drift_ma}
 
 
 def main(argv):

@@ -10,7 +10,6 @@ from waveform import MeasureError
 
 NAME = "loopgain"
 SAMPLE_STEP = 1e-9
-DRIFT_LIMIT_MA = 0.5
 MIN_INJECTION = 1e-6
 
 
@@ -69,12 +68,9 @@ def measure(columns, start, period, cycles, frequencies, output_capacitance):
     # require a settled output
     # Take the end points, which every tone and the switching ripple share, because a mean over
     # part of the window would pick up the tones.
-    drift_ma = output_capacitance * (waveform.value_at(time, columns["vout"], end)
-                                     - waveform.value_at(time, columns["vout"], start)) / (end - start) * 1e3
+    drift_ma = waveform.output_drift(time, columns["vout"], output_capacitance, start, end)
     waveform.log(NAME, f"output drift {drift_ma:.4f} mA through the output capacitor")
-    if abs(drift_ma) > DRIFT_LIMIT_MA:
-        raise MeasureError(f"the output has not settled: it moves by {drift_ma:.3f} mA through the "
-                           f"output capacitor, more than {DRIFT_LIMIT_MA} mA")
+    waveform.check_drift(drift_ma)
 
     # transform both sides of the injection at every tone
     # T = -V(vout)/V(vsense), which holds for either polarity of the injection source.

@@ -11,6 +11,7 @@ ON_LEVEL = 0.5
 SEGMENTS = 5
 MIN_CLOCK_SWING = 1.0
 LONG_PERIOD = 1.5
+DRIFT_LIMIT_MA = 0.5
 
 
 class MeasureError(Exception):
@@ -121,6 +122,19 @@ def integral(time, values, start, end):
     """Trapezoid integral of values over [start, end] on the simulator grid."""
     span_time, span_values = span(time, values, start, end)
     return float(np.sum(0.5 * (span_values[1:] + span_values[:-1]) * np.diff(span_time)))
+
+
+def output_drift(time, vout, capacitance, start, end):
+    """Current through the output capacitor from the output's change between two instants, in mA."""
+    return capacitance * (value_at(time, vout, end) - value_at(time, vout, start)) / (end - start) * 1e3
+
+
+def check_drift(drift_ma, label=""):
+    """Fail a window whose output moves by more than the drift rule."""
+    if abs(drift_ma) > DRIFT_LIMIT_MA:
+        prefix = f"{label}: " if label else ""
+        raise MeasureError(f"{prefix}the output has not settled: it moves by {drift_ma:.3f} mA through the "
+                           f"output capacitor, more than {DRIFT_LIMIT_MA} mA")
 
 
 def peak_to_peak(time, values, start, end):

@@ -12,6 +12,9 @@ OUTSIDE = 0.150
 PRODUCT_CURRENT = (0.050, 0.150)
 REFERENCE_CURRENT = (0.048, 0.146)
 CURRENT_OUTSIDE = 0.300
+COUT = 20e-6
+PRODUCT_DRIFT = 0.2e-3
+REFERENCE_DRIFT = -0.3e-3
 
 
 def inductor_points(edges, end, valley, peak):
@@ -22,7 +25,13 @@ def inductor_points(edges, end, valley, peak):
     return points + [(edges[-1], valley), (edges[-1] + 20 * NS, CURRENT_OUTSIDE), (end, CURRENT_OUTSIDE)]
 
 
-def write(case, name, heights, step=1 * NS, overrides=None, edges=None, dead=False, current=PRODUCT_CURRENT):
+def output_points(end, drift):
+    """Output rising at the rate that drift (A) gives the output capacitor."""
+    return [(0.0, 1.8), (end, 1.8 + drift / COUT * end)]
+
+
+def write(case, name, heights, step=1 * NS, overrides=None, edges=None, dead=False, current=PRODUCT_CURRENT,
+          drift=PRODUCT_DRIFT):
     """One bench file with a bounce pair per cycle and larger bounce outside the window."""
     schedule, natural = staggered(CYCLES, step=step, overrides=overrides)
     edges = natural if edges is None else edges
@@ -33,7 +42,8 @@ def write(case, name, heights, step=1 * NS, overrides=None, edges=None, dead=Fal
     if dead:
         schedule = {("ls", k): [(None, None)] for k in range(5)}
     inductor = inductor_points(natural, end, *current)
-    columns = converter(schedule, end, edges=edges, ground=ground, extra={"il": inductor})
+    columns = converter(schedule, end, edges=edges, ground=ground,
+                        extra={"il": inductor, "vout": output_points(end, drift)})
     case.write(name, columns)
     return columns, natural
 
@@ -41,7 +51,7 @@ def write(case, name, heights, step=1 * NS, overrides=None, edges=None, dead=Fal
 def write_pair(case, product=PRODUCT, reference=REFERENCE, **reference_options):
     """Product and reference files with the usual bounce and currents."""
     _, edges = write(case, "bounce_product.txt", product)
-    options = dict(step=0.0, current=REFERENCE_CURRENT)
+    options = dict(step=0.0, current=REFERENCE_CURRENT, drift=REFERENCE_DRIFT)
     options.update(reference_options)
     write(case, "bounce_reference.txt", reference, **options)
     return edges
@@ -69,6 +79,47 @@ def test_known_ratio(case, order):
     # the triangles average to the middle of valley and peak over whole cycles only
     assert found["il_product_ma"] == pytest.approx(100.0, abs=1e-3)
     assert found["il_reference_ma"] == pytest.approx(97.0, abs=1e-3)
+    assert found["drift_product_ma"] == pytest.approx(1e3 * PRODUCT_DRIFT, rel=1e-4)
+    assert found["drift_reference_ma"] == pytest.approx(1e3 * PRODUCT_DRIFT, rel=1e-4)
+
+
+def test_known_drifts(case):
+    write_pair(case)
+    found = passes(case.run("bounce"))
+    assert found["drift_product_ma"] == pytest.approx(1e3 * PRODUCT_DRIFT, rel=1e-4)
+    assert found["drift_reference_ma"] == pytest.approx(1e3 * REFERENCE_DRIFT, rel=1e-4)
+
+
+def test_output_capacitance_scales_the_drift(case):
+    write_pair(case, drift=-0.15e-3)
+    found = passes(case.run("bounce", "--cout", f"{2 * COUT:g}"))
+    assert found["drift_product_ma"] == pytest.approx(2e3 * PRODUCT_DRIFT, rel=1e-4)
+    assert found["drift_reference_ma"] == pytest.approx(-0.3, rel=1e-4)
+
+
+@pytest.mark.parametrize("unsettled", ["product", "reference"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["rising", "falling"])
+def test_unsettled_stage_fails(case, unsettled, sign):
+    """Each stage meets the 0.5 mA rule on its own, whichever of the two drifts."""
+    _, edges = write(case, "bounce_product.txt", PRODUCT, drift=sign * 0.6e-3 if unsettled == "product" else 0.1e-3)
+    write(case, "bounce_reference.txt", REFERENCE, step=0.0, current=REFERENCE_CURRENT,
+          drift=sign * 0.6e-3 if unsettled == "reference" else 0.1e-3)
+    fails(case.run("bounce"), f"{unsettled}: the output has not settled")
+
+
+def test_drift_just_inside_the_rule_passes(case):
+    write_pair(case, drift=0.45e-3)
+    found = passes(case.run("bounce"))
+    assert found["drift_reference_ma"] == pytest.approx(0.45, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["bounce_product.txt", "bounce_reference.txt"])
+def test_missing_output_fails(case, name):
+    write_pair(case)
+    columns, _ = write(case, name, PRODUCT)
+    del columns["vout"]
+    case.write(name, columns)
+    fails(case.run("bounce"), f"{name}: missing vector(s) vout")
 
 
 def test_named_files(case):

@@ -68,6 +68,13 @@ def test_small_drift_passes(case):
     lead_mean_mv = -0.3e-3 / COUT * 1 * US * 1e3
     found = passes(case.run("loadstep", "--step", "3e-6"))
     assert found["undershoot_mv"] == pytest.approx(25.0 + lead_mean_mv, abs=1e-3)
+    assert found["drift_ma"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_falling_drift_reads_negative(case):
+    write(case, response(0.025), lead_slope_ma=-0.2)
+    found = passes(case.run("loadstep", "--step", "3e-6"))
+    assert found["drift_ma"] == pytest.approx(-0.2, abs=0.01)
 
 
 def test_dead_circuit_fails(case):

@@ -14,7 +14,7 @@ C {ipin.sym} -200 200 0 0 {name=p5 lab=NB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=M1
 L=2
 W=8.5
-nf=1
+nf=2
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X}

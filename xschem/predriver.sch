@@ -235,13 +235,3 @@ C {lab_pin.sym} 640 930 2 0 {name=l76 lab=PD}
 C {lab_pin.sym} 600 900 0 0 {name=l77 lab=PDN}
 C {lab_pin.sym} 640 870 2 0 {name=l78 lab=VIN}
 C {lab_pin.sym} 640 900 2 0 {name=l79 lab=VIN}
-C {capa.sym} 1040 900 0 0 {name=C1
-value=40f}
-C {lab_pin.sym} 1040 870 2 0 {name=l80 lab=PU}
-C {lab_pin.sym} 1040 930 2 0 {name=l81 lab=VSS}
-T {estimated wire load, run to the final driver} 980 790 0 0 0.25 0.25 {}
-C {capa.sym} 1460 900 0 0 {name=C2
-value=40f}
-C {lab_pin.sym} 1460 870 2 0 {name=l82 lab=PD}
-C {lab_pin.sym} 1460 930 2 0 {name=l83 lab=VSS}
-T {estimated wire load, run to the final driver} 1400 790 0 0 0.25 0.25 {}

@@ -1,0 +1,3 @@
+* bounce: the product stage
+.include bounce_stage.spice
+xdut vin avin vss lx vout ref clk range roundstep_buck

@@ -1,0 +1,203 @@
+CI over its time: shunts, the predriver's extraction and the machine's rate
+==========================================================================
+
+Failure
+-------
+
+``.ci/run`` on a clean clone of commit e8807b8, with an empty HOME, took
+207 min 26 s of wall time and 1,512 CPU minutes and ended SIGNOFF FAIL for
+``signoff/roundstep_buck.toml`` (``signoff/predriver.toml`` passed). Its spec
+check took 12,167 s. What it printed:
+
+- All 16 ``steady_1v8`` and ``steady_1v0`` runs were stopped by the bench
+  time-out after 30 minutes, with their search done (5 to 7 trials) and the
+  window partly run.
+- All six loop runs stopped at the second trial of the search: "Timestep too
+  small" 0.2 ps after the restart, at xboard.vin_w, and then at 1.54 us in
+  each further trial.
+- ``commutation`` at tt and ss_cold was stopped by the time-out after 30
+  minutes.
+- ``loadstep_1v8`` at ss_cold drifted by -0.504 mA through the output
+  capacitor before its step (rule 0.5 mA).
+- The planted fault ``interlock_sense_swap`` stops every tap, so the taps
+  deck ends with an error at every corner. The faults check counts a run that
+  gives no value as no catch.
+
+What was seen
+-------------
+
+Each cause was taken apart on one bench at tt with ``signoff sim``:
+
+- Shunts. ``loop_1v8`` with the converter's schematic and ``rshunt=1e12``
+  stopped at its second trial as in CI; without the shunts, with the
+  predriver's extraction, it ran through trials 2 to 6.
+- The predriver's extraction. The commutation deck (two stages, product and
+  reference) cut to its first 4 ns took 2,355 Newton iterations for 62 time
+  points with the predriver's extraction, against 361 for 48 with its
+  schematic, and its operating point 26 s against 3.6 s. In 60 s of wall time
+  the whole deck reached 6.3 ns with the extraction (44 ns with SPARSE instead
+  of KLU, 23 ns with gmin at 1e-10) and 527 ns with the schematic. The
+  single-stage deadtime deck ran alike with either (one period at tt: 27.7 s
+  and 1,518 time points with the extraction, 31.0 s and 1,529 with the
+  schematic), and so did ``steady_1v8`` (3 minutes a 3 us trial with either,
+  four runs at a time). The cause inside the two-stage deck was not found.
+- The machine's rate. The sources of commit 2e3f2b4, which passed CI in
+  5,941 s, ran ``steady_1v8`` at tt at the same 3 minutes a 3 us trial as the
+  present sources, four runs at a time: about 60 s of wall time a simulated
+  microsecond, and about 76 in CI with eight at a time. The README's figure of
+  8.3 CPU seconds for one period of the deadtime deck at tt was 27.7 to 29.8 s
+  on the same deck here, one thread, and a pure-Python loop of ten million
+  additions took 4.9 s. A ``signoff sim`` of ``steady_1v8`` at tt took 387 CPU
+  seconds when the search was last tuned and takes about 1,500 s of wall time
+  now.
+
+Fix
+---
+
+- ``rshunt`` only in ``bench/taps.sp``, the deck that simulates the timing
+  core's extraction in ``signoff/timing_core.toml``; ``bench/solver.spice``
+  sets KLU, gear and one ngspice thread a run.
+- The converter benches simulate the predriver's schematic again, as they do
+  the timing core's; both drawn cells are judged alone by their own
+  configurations, and the converter on the extraction stays in
+  ``signoff/pending`` as ``extracted_core``.
+- ``steady_1v8`` and ``steady_1v0`` get a bench time-out of 60 minutes.
+- ``deadtime`` drops the pulses cut at 0 and 3 ns, which ended before the
+  first high-side tap like the 10 ns pulse that stays: six pairs instead of
+  eight, 15.7 us of simulated time a run instead of 19.6 us.
+- The loop benches go back to the plan's window: 25 us (50 periods) with tones
+  on a 40 kHz grid from 40 to 520 kHz, instead of 50 us on a 20 kHz grid. The
+  20 kHz grid was chosen when the plain transform gave no crossover at ff_hot
+  (``failure_loop_tones.rst``); the least-squares fit that replaced it read the
+  crossover there at 60.7 kHz, between the 40 and 120 kHz tones. Each loop run
+  loses 25 us of its 70.
+- ``interlock_sense_swap`` stays planted and is listed in ``signoff/pending``
+  as a miss.
+
+Not fixed
+---------
+
+At about 60 to 76 s of wall time a simulated microsecond, the converter
+benches (16 steady runs of about 25 us, 6 load steps of about 42 us, 6 loop
+runs of about 70 us, 3 bounce runs of two converters and 16 deadtime runs of
+15.7 us) need more than the 90 minutes that CI is given on eight cores. The
+CI wall time of the fixed sources is in the closing record of the run that
+made it.
+
+Second run
+----------
+
+``.ci/run`` on a clean clone of commit ddb6339 (the fixes above), started at
+17:30, ran the 16 steady runs in 27 to 37 minutes each, the bounce runs in
+49 to 58, the deadtime runs in about 18 and the load steps in 48 to 57, all
+within their time-outs. ``loop_1v8`` at tt and at ss_cold needed 7 search
+trials (21 us) before their 27 us window and were stopped by the loop
+benches' 60-minute time-out during the window. 14 of the 16 deadtime runs gave
+no figure: with six pairs the last pair ends exactly at the end of the run,
+where the valley measure found nothing; the runs now go 10 ns further. The
+other loop runs read 100.3 degrees at 45.5 kHz (1.8 V, ff_hot) and 91.7 to
+103.1 degrees at 47 to 97 kHz (1.0 V), where the 50 us window had read 84.8
+degrees at 60.7 kHz for 1.8 V at ff_hot: the 25 us window's reading is not
+yet checked against the longer one. The load steps' time-out
+rises to 90 minutes and the loop benches' to 120; that run was not repeated
+within this record.
+
+
+Third step: the cost of a simulated microsecond and of the search
+-----------------------------------------------------------------
+
+The run on commit ddb6339 spent about 1,700 CPU minutes: 16 steady runs of
+about 27 us (7 search trials of 3 us and a 7 us window), 6 load steps of about
+42 us, 6 loop runs of about 46 us, 3 bounce runs of two converters and 16
+deadtime runs of 15.7 us. Each was taken apart with ``signoff sim`` at one
+corner, six or eight runs at a time.
+
+- Where a run's time goes. On the first microsecond of ``steady_1v8`` at tt,
+  ngspice spent 46 of 62.6 s loading the devices, over 14,739 Newton iterations
+  at 4,754 time points (930 rejected). Device bypass changed nothing, trtol=14
+  cut the iterations by 20 % and gear's alternative, trap, by 27 %, and the
+  charge tolerance chgtol cut them by 28 % at 1e-13, 46 % at 1e-12 and 56 % at
+  1e-11 (ngspice's default is 1e-14).
+- What the tolerance costs. ``deadtime`` at tt, 85 C read its least dead time
+  4.121 ns with chgtol 1e-15, 4.114 ns with 1e-14, 4.006 ns with 1e-13, 3.825
+  ns with 1e-13 and trtol=14, and 3.392 ns with 1e-12. ``steady_1v8`` at tt
+  read 84.281 % and 0.0271 % with 1e-13 (84.28 % and 0.026 % with 1e-14 in CI),
+  ``bounce`` at tt 200.8 / 393.8 mV (201.1 / 393.8 mV). So 1e-13 holds the
+  converter's figures and moves edge timing by a tenth of a nanosecond, and
+  1e-12 does not hold it.
+- The search. In every converter run of that CI the first real-capacitor step
+  was 1.2 to 1.9 times the sum of the real steps (2.9 to 3.5 times at ss_cold,
+  1.8 V): the guess that the current answers a third as much as in a held
+  trial is low, and 1.8 V runs take a third real trial. Tried and not kept:
+  with half, the real trials of ``steady_1v8`` at tt and ss_cold and
+  ``loop_1v8`` at ff_hot ended after two, but ``loadstep_1v8`` at ss_cold
+  stopped on a 0.28 mV secant step at 0.575229 V, 0.22 mV short of the
+  0.575445 V that a 0.25 mV secant stop reached two trials later, and its
+  window drifted by -0.585 mA through the output capacitor (rule 0.5 mA). With
+  a third and chgtol 1e-13 it drifted by -0.225 mA (-0.336 mA in the CI run with
+  1e-14), with half and the 0.25 mV stop by -0.121 mA in 8 trials instead of 7.
+- Tried and not kept: the amplifier's first stage started at 0.96 V, its
+  settled level at tt, instead of 0.8 V. Its release at 0.8 V kicks VC up by
+  0.15 V within 1 ns, and VC's settled mean lay 0.8 mV above its start against
+  0.25 mV with the stage at 0.961 V (held trials of 16 cycles at tt). At tt the
+  search then took 4 trials instead of 6, but ``steady_1v8`` at ss_cold ran
+  out of held trials: the current that its trials read went 128, 123, 78, 128
+  and 111 mA while VC moved by under 8 mV. Leaving the output alone in a held
+  trial whose VC step was over 50 mV did not settle ss_cold sooner either.
+  Trials of four cycles instead of six failed at ss_cold as well: the current
+  read there stayed at 131 to 135 mA while VC moved by 8.7 mV, and the held
+  trials ran out.
+- The load step's window. In the CI run the output's lowest point came 4.5 to
+  7.5 us after the step at every corner of both ranges, and its 2 us means
+  were rising again 10 us after it; the window ran 20 us past the step.
+
+Changed:
+
+- ``bench/solver_power.spice``: the whole-converter decks and ``deadtime`` set
+  chgtol to 1e-13; the dead times they read lie about 0.1 ns under those of
+  1e-14, on the safe side of the 1 ns limit. ``taps`` and ``commutation``, which
+  judge tap steps and their spread to hundredths of a nanosecond, keep
+  ngspice's tolerance.
+- ``loadstep_1v8`` and ``loadstep_1v0`` end 12 us after the step (16 us in all).
+- ``bench/settle.spice`` (after the run below): the real-capacitor trials stop
+  on a step under 0.2 mV alone.
+
+Third run
+---------
+
+``.ci/run`` on a clean clone of commit 88cd1a9 (empty HOME), started at 01:39.
+Read from its run folders while it ran, before its end:
+
+- The 16 steady runs took 18 to 25 minutes each with eight at a time (27 to 37
+  in the run on commit ddb6339), with 5 to 7 search trials, and gave the
+  figures of that run: ``steady_1v8`` 84.28 / 88.58 / 82.12 % and 0.027 /
+  0.012 / 0.039 % at tt / ss_cold / ff_hot, mismatch samples -1.45 to 1.23 %,
+  stagger faults 0 everywhere, output drift at most 0.49 mA. The bounce runs
+  took 29 to 41 minutes (51.0 / 49.1 / 69.3 %), the deadtime runs 12 to 16
+  (least dead time 3.05 ns at ff_hot, -20 C; 3.75 to 3.94 ns over the ten
+  mismatch samples at tt, 85 C).
+- signoff started the runs in the order of the limits file's rows, steady
+  first and loop last, whatever the order of ``[[bench]]`` in
+  ``signoff/roundstep_buck.toml``; listing the benches longest first, tried in
+  that commit, changed nothing and was taken back.
+- Two load-step runs gave no figure. ``loadstep_1v8`` at tt stopped on a
+  0.39 mV secant step after four trials and drifted by +0.645 mA before its
+  step; with the earlier -0.585 mA at ss_cold, the secant stop is dropped.
+  ``loadstep_1v0`` at ff_hot ran out of held trials: VC's held steps went
+  -1.9, -5.4, +2.9, +2.8 and -1.4 mV (seven trials, the last a 0.34 mV secant step, with
+  chgtol at 1e-14 in the run on commit ddb6339). With chgtol at 1e-13 the held
+  phase does not settle this run within its six trials; its step rule needs
+  damping or a secant before the tolerance can stay (listed in
+  ``signoff/pending`` under undershoot_1v0 and settling_1v0).
+- The whole ``.ci/run`` took 145 min 39 s of wall time and 1,036 CPU minutes
+  (235 min and 1,707 CPU minutes on commit ddb6339) and stopped after
+  ``signoff/roundstep_buck.toml`` with SIGNOFF FAIL, so
+  ``signoff/timing_core.toml`` was not run. The spec check ended after 8,499 s
+  with 15 of 23 rows passing. Besides the
+  two load steps, ``loop_1v0`` at ss_cold ran out of search trials, and
+  ``loop_1v8`` at ff_hot read a loop gain of 0.977 at its lowest tone (40 kHz),
+  so no pair of tones bracketed 0 dB; ``signoff sim`` of the same deck and
+  corner had read 1.127 there and 101.0 degrees at 47.1 kHz. The other loop
+  runs read 90.6 to 102.9 degrees. All four are listed in ``signoff/pending``.
+  After the run, ``signoff sim`` of ``loadstep_1v8`` at tt with the stop on a
+  0.2 mV step alone took 5 trials and read 9.86 mV, settled before its step.

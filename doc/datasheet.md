@@ -2,7 +2,7 @@
 
 roundstep-buck is a 2 MHz synchronous voltage-mode PWM buck converter, delivered as a hard macro in SKY130. It runs from one Li-ion cell (2.7 to 4.2 V) and delivers 1.0 V or 1.8 V at up to 100 mA to the analog front end and logic of a wearable biosignal chip. The power stage is split into five equal high-side and low-side pairs that switch one delay step (about 1 ns) apart, so that the on-chip ground bounces less than with one large switch.
 
-Every figure in this datasheet comes from simulation of the schematic with estimated wire loads. No layout has been extracted yet, so the figures are pre-layout. The kit's device models have no minority-carrier injection from the body diodes, so the simulated ground bounce is a lower bound.
+The predrivers and the timing core are drawn, but every figure in this datasheet comes from simulation of the blocks' schematics with estimated wire loads, so the figures are pre-layout. The timing core is drawn, but its extracted delay steps are 1.26 to 2.10 ns against 0.86 to 1.26 ns on the schematic at ff_hot (README, Layout). The kit's device models have no minority-carrier injection from the body diodes, so the simulated ground bounce is a lower bound.
 
 ## Features
 
@@ -45,39 +45,39 @@ The corners are tt (3.6 V, 27 C), ss_cold (ss devices, 2.7 V, -20 C, resistors a
 
 <!-- characteristics: written by doc/datasheet.py, do not edit by hand -->
 
-Figures from `.ci/run on commit 2fd1843, clean clone (signoff run signoff/roundstep_buck.toml)`.
+Figures from `.ci/run on the sources of commit f11a6aa, clean clone (signoff run signoff/roundstep_buck.toml)`.
 
 | Parameter | Row | tt | ss_cold | ff_hot | Limit | Met |
 |---|---|---|---|---|---|---|
-| Output error at 1.8 V, 100 mA, typical alone | regulates_typical | 0.02461 % | – | – | at least -3 %, at most 3 % | yes |
+| Output error at 1.8 V, 100 mA, typical alone | regulates_typical | 0.02523 % | – | – | at least -3 %, at most 3 % | yes |
 | Cycles without five in-order segment edges, 1.8 V range | staggers_1v8 | 0 cycles | 0 cycles | 0 cycles | at most 0 cycles | yes |
 | Cycles without five in-order segment edges, 1.0 V range | staggers_1v0 | 0 cycles | 0 cycles | 0 cycles | at most 0 cycles | yes |
-| Output error at 1.8 V, 100 mA | accuracy_1v8 | 0.02461 % | 0.005805 % | 0.03853 % | at least -3 %, at most 3 % | yes |
-| Output error at 1.0 V, 100 mA | accuracy_1v0 | 0.06283 % | 0.04962 % | 0.06557 % | at least -3 %, at most 3 % | yes |
-| Output error at 1.8 V, 100 mA, mean and 3 sigma over mismatch | accuracy_mismatch | -2.603 to 2.193 % (2 runs) | – | – | at least -3 %, at most 3 % | yes |
-| Ground bounce against the single-tap reference, 1.8 V, 100 mA | bounce | 55.26 % | 50.56 % | 75.71 % | at most 60 % | no |
-| Ground bounce against the single-tap reference, stretch | bounce_stretch | 55.26 % | 50.56 % | 75.71 % | at most 50 % (stretch) | no |
-| Last segment off to first opposite segment on | dead_time | 3.724 to 4.085 ns (4 runs) | 5.924 to 6.591 ns (4 runs) | 3.049 to 3.346 ns (4 runs) | at least 1.0 ns | yes |
-| Dead time over mismatch, every sample | dead_time_mismatch | 3.787 to 3.978 ns (20 runs) | – | – | at least 1.0 ns | yes |
-| Efficiency at 1.8 V, 100 mA | efficiency | 84.56 % | 88.75 % | 82.35 % | at least 80 % | yes |
-| Efficiency at 1.8 V, 100 mA, typical, stretch | efficiency_stretch | 84.56 % | – | – | at least 90 % (stretch) | no |
-| Undershoot for a 10 to 100 mA step, 1.8 V range | undershoot_1v8 | – | – | – | at most 60 mV | not measured |
-| Undershoot for a 10 to 100 mA step, 1.0 V range | undershoot_1v0 | 9.614 mV | 8.547 mV | 11.34 mV | at most 60 mV | yes |
-| Back within 1 % after the load step, 1.8 V range | settling_1v8 | – | – | – | at most 40 us | not measured |
+| Output error at 1.8 V, 100 mA | accuracy_1v8 | 0.02523 % | 0.01127 % | 0.03841 % | at least -3 %, at most 3 % | yes |
+| Output error at 1.0 V, 100 mA | accuracy_1v0 | 0.06339 % | 0.0499 % | 0.06504 % | at least -3 %, at most 3 % | yes |
+| Output error at 1.8 V, 100 mA, mean and 3 sigma over mismatch | accuracy_mismatch | -2.6 to 2.194 % (2 runs) | – | – | at least -3 %, at most 3 % | yes |
+| Ground bounce against the single-tap reference, 1.8 V, 100 mA | bounce | 55.22 % | 50.57 % | 75.68 % | at most 60 % | no |
+| Ground bounce against the single-tap reference, stretch | bounce_stretch | 55.22 % | 50.57 % | 75.68 % | at most 50 % (stretch) | no |
+| Last segment off to first opposite segment on | dead_time | 3.723 to 4.085 ns (4 runs) | 5.923 to 6.597 ns (4 runs) | 3.05 to 3.351 ns (4 runs) | at least 1.0 ns | yes |
+| Dead time over mismatch, every sample | dead_time_mismatch | 3.786 to 3.98 ns (20 runs) | – | – | at least 1.0 ns | yes |
+| Efficiency at 1.8 V, 100 mA | efficiency | 84.57 % | 88.73 % | 82.36 % | at least 80 % | yes |
+| Efficiency at 1.8 V, 100 mA, typical, stretch | efficiency_stretch | 84.57 % | – | – | at least 90 % (stretch) | no |
+| Undershoot for a 10 to 100 mA step, 1.8 V range | undershoot_1v8 | 10.92 mV | 8.636 mV | 11.66 mV | at most 60 mV | yes |
+| Undershoot for a 10 to 100 mA step, 1.0 V range | undershoot_1v0 | 9.618 mV | 8.636 mV | 11.34 mV | at most 60 mV | yes |
+| Back within 1 % after the load step, 1.8 V range | settling_1v8 | 0 us | 0 us | 0 us | at most 40 us | yes |
 | Back within 1 % after the load step, 1.0 V range | settling_1v0 | 0 us | 0 us | 9.035 us | at most 40 us | yes |
-| Converter loop phase margin, 1.8 V range | phase_margin_1v8 | 86.72 deg | 91.86 deg | 85.66 deg | at least 45 deg | yes |
-| Converter loop phase margin, 1.0 V range | phase_margin_1v0 | 87.99 deg | 88.35 deg | 87.26 deg | at least 45 deg | yes |
+| Converter loop phase margin, 1.8 V range | phase_margin_1v8 | 87.27 deg | 91.92 deg | 84.76 deg | at least 45 deg | yes |
+| Converter loop phase margin, 1.0 V range | phase_margin_1v0 | 88.04 deg | 88.12 deg | 87.68 deg | at least 45 deg | yes |
 | Error amplifier phase margin in its Type-3 network, both ranges | amplifier_stability | 124.7 to 132.5 deg (2 runs) | 130.1 to 137.1 deg (2 runs) | 120.7 to 127.9 deg (2 runs) | at least 45 deg | yes |
 | Bias core current after VIN ramps up from zero | bias_startup | 9.236 uA | 6.549 uA | 13.64 uA | at least 1 uA | yes |
 | Bias, amplifier, ramp and comparator current from AVIN at 3.6 V | controller_current | 187.3 uA | – | – | at most 600 uA | yes |
 | Efficiency of the model against the transistors, 1.8 V, 100 mA | model_agreement | – | – | – | at most 2 pts | not measured |
-| Common turn-off step: switch capability at the level over the peak inductor current, 1.8 V, 100 mA | step_level | – | – | – | at least 80 %, at most 135 % | not measured |
+| Common turn-off step: switch capability at the level over the peak inductor current, 1.8 V, 100 mA | step_level | 93.55 % | 83.49 % | 118.3 % | at least 80 %, at most 135 % | yes |
 | Least tap step of both delay lines, both edges | delay_step_min | 0.8336 to 1.132 ns (2 runs) | 0.8804 to 1.113 ns (2 runs) | 0.7715 to 0.9973 ns (2 runs) | at least 0.7 ns | yes |
 | Largest tap step of both delay lines, both edges | delay_step_max | 0.9037 to 1.201 ns (2 runs) | 0.9684 to 1.276 ns (2 runs) | 0.8279 to 1.169 ns (2 runs) | at most 1.4 ns | yes |
 
 <!-- end of characteristics -->
 
-In that run `loadstep_1v8` at ss_cold gave no figure, which leaves the undershoot_1v8 and settling_1v8 rows unmeasured: its settling search stopped early and left 0.57 mA of drift against the 0.5 mA rule. With the search's secant stop tightened to 0.5 mV, `signoff sim signoff/roundstep_buck.toml loadstep_1v8 --corner ss_cold --samples 0` read 8.84 mV and 0 us. The step_level row was added after that run; `signoff sim signoff/roundstep_buck.toml commutation --samples 0` read 93.6 % at tt, 83.5 % at ss_cold and 118.3 % at ff_hot.
+In that run every row has its figure at each corner where it is judged (a dash marks a corner where the specification does not judge the row, or model_agreement, which has no model yet). The binding rows not met are bounce at ff_hot and model_agreement, and `signoff/pending` gives their reasons; the stretch rows bounce_stretch and efficiency_stretch are missed as well.
 
 ## Ground bounce
 
@@ -85,11 +85,11 @@ The ground bounce is the peak-to-peak swing of the on-chip VSS over the window, 
 
 <!-- bounce: written by doc/datasheet.py, do not edit by hand -->
 
-Figures from `.ci/run on commit 2fd1843, clean clone (signoff run signoff/roundstep_buck.toml)`.
+Figures from `.ci/run on the sources of commit f11a6aa, clean clone (signoff run signoff/roundstep_buck.toml)`.
 
 | Corner | Product | Reference | Ratio |
 |---|---|---|---|
-| tt | 218 mV | 394 mV | 55.3 % |
+| tt | 218 mV | 394 mV | 55.2 % |
 | ss_cold | 134 mV | 265 mV | 50.6 % |
 | ff_hot | 345 mV | 456 mV | 75.7 % |
 
