@@ -13,10 +13,13 @@
 xboard vin avin vss lx vout ref clk range board target={target} high=1 load_first={load} load_second={load} cout={c_out}
 
 * analysis
-.include solver_power.spice
+.include solver_converter.spice
 .include saves.spice
+* window of 5 us run on from the kept trial, its drift read between the CLK edges that
+* measure/bounce.py reads
 .control
 set window = 5u
+set drift_edges = ( 2.0005u 4.5005u )
 .endc
 .include settle.spice
 

@@ -15,13 +15,15 @@ xboard vin avin vss lx vout ref clk range board target={target} high=1 load_firs
 xdut vin avin vss lx vout ref clk range roundstep_buck
 
 * analysis
-.include solver_power.spice
+.include solver_converter.spice
 .include saves.spice
 * The window ends 12 us after the step: in the .ci/run on commit ddb6339 the output's lowest
 * point came 4.5 to 7.5 us after the step at every corner of both ranges, and its 2 us means were
 * rising again by 10 us after it.
+* drift read as measure/loadstep.py reads it, from the two halves of the 2 us before the step
 .control
 set window = 16u
+set drift_halves = ( 2u 3u 4u )
 .endc
 .include settle.spice
 

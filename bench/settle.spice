@@ -5,9 +5,12 @@
 * set real_trials (trials with the real capacitor, 5), held_tolerance (the largest step on VC
 * and the output that ends the held trials, 1 mV) and gap_tolerance (the largest gap between
 * the inductor's mean and the load that keeps a trial, 0.4 mA). A deck that sets window (its
-* length, such as 7u) gets its window from the kept trial, run on to that length. One that sets
-* none runs its own window with the time step limit max_step that this file sets, from the
-* kept trial's start.
+* length, such as 7u) gets its window from the kept trial, run on to that length, and sets the
+* instants over which its measurement reads the drift through the output capacitor: two CLK
+* edges in drift_edges, or the start, middle and end of two halves in drift_halves. A window
+* that drifts by drift_tolerance (0.4 mA) or more counts as one more trial. A deck that sets no
+* window runs its own with the time step limit max_step that this file sets, from the kept
+* trial's start.
 *
 * Each trial starts from the operating point of start.spice at a CLK edge. A held trial runs six
 * cycles, of which the last two are read, because the first edge after the operating point
@@ -20,7 +23,7 @@
 * alone, at the deck's own tolerance, because the output ripple that the network passes to VC
 * moves the trip point, and the first whose inductor current over its last two cycles meets
 * the load within gap_tolerance is kept. The window opens from that trial unchanged, so the
-* drift rule of the measurement judges the state that the search accepted. A search that runs
+* drift rule of the measurement judges the state that the search measured. A search that runs
 * out of trials ends the run before any data is written, so its bench fails.
 *
 * The time step is limited to 0.5 ns. With 1 ns the mean of LX wandered by up to 9 mV from
@@ -44,6 +47,9 @@ if $?held_tolerance = 0
 end
 if $?gap_tolerance = 0
   set gap_tolerance = 0.4e-3
+end
+if $?drift_tolerance = 0
+  set drift_tolerance = 0.4e-3
 end
 set max_step = 0.5n
 set trial = 0
@@ -142,6 +148,8 @@ dowhile $settled = 0
     let vc_change = -gap/slope
   end
 
+  echo "settle: trial $trial real $real current settles to $&il_settled A, mean $&il_mean A, loop resistance $&resistance ohm, modulator gain $&modulator_gain"
+
   * step the real-capacitor trials by a secant on the output's charging current
   * With the real capacitor the current swings with the output filter instead of relaxing
   * geometrically, so its mean over the last two cycles is read, and the loop takes up part
@@ -151,6 +159,38 @@ dowhile $settled = 0
   * between 0.15 and 1.5 times that, replaces the guess. A step is at most 2 mV.
   if $real gt 0
     let gap = il_mean - load_settle
+
+    * keep a trial whose current meets the load, and check the drift of its window
+    * The current over two cycles misses the window's drift by up to 0.25 mA (steady_1v8 at
+    * ff_hot read -0.35 mA, and its window drifted by -0.59 mA), so a window that drifts by
+    * more than drift_tolerance counts as one more trial, with its drift as the gap.
+    if abs(gap) lt $gap_tolerance
+      set settled = 1
+      if $paused = 1
+        resume
+        let window_drift = 0
+        if $?drift_edges
+          meas tran drift_first find v(vout) at=$drift_edges[1]
+          meas tran drift_last find v(vout) at=$drift_edges[2]
+          let window_drift = c_out_real*(drift_last - drift_first)/($drift_edges[2] - $drift_edges[1])
+        end
+        if $?drift_halves
+          meas tran drift_early avg v(vout) from=$drift_halves[1] to=$drift_halves[2]
+          meas tran drift_late avg v(vout) from=$drift_halves[2] to=$drift_halves[3]
+          let window_drift = c_out_real*(drift_late - drift_early)/($drift_halves[2] - $drift_halves[1])
+        end
+        echo "settle: trial $trial window drift $&window_drift A"
+        if abs(window_drift) ge $drift_tolerance
+          set settled = 0
+          let gap = window_drift
+        end
+      end
+    end
+    if $settled = 1
+      echo "settle: trial $trial kept, vc $&vc_held V, gap $&gap A"
+    end
+
+    * step by the secant
     let slope = 0.6*model_slope
     if $real gt 1
       let moved = vc_held - vc_before
@@ -171,20 +211,8 @@ dowhile $settled = 0
   end
   let vc_new = vc_held + vc_change
   let il_new = load_settle - ripple_offset
-  echo "settle: trial $trial real $real current settles to $&il_settled A, gap $&gap A, loop resistance $&resistance ohm, modulator gain $&modulator_gain"
 
   * end the real trials on the current, and open the window from that trial
-  if $real gt 0
-    let close = abs(gap) lt $gap_tolerance
-    if close
-      set settled = 1
-      echo "settle: trial $trial kept, vc $&vc_held V, gap $&gap A"
-      if $paused = 1
-        resume
-      end
-    end
-  end
-
   if $settled = 0
     alterparam vc0 = $&vc_new
     alterparam il0 = $&il_new
@@ -211,9 +239,10 @@ dowhile $settled = 0
     end
     echo "settle: trial $trial vc $&vc_new V step $&vc_change V, output step $&vout_change V"
 
-    * go to the real capacitor once a held trial moves VC and the output by under held_tolerance
+    * go to the real capacitor once a held trial after the first moves VC and the output by
+    * under held_tolerance; the first trial's current reads off by up to 13 mA
     if $real = 0
-      let agreed = abs(vc_change) lt $held_tolerance and abs(vout_change) lt $held_tolerance
+      let agreed = clean and abs(vc_change) lt $held_tolerance and abs(vout_change) lt $held_tolerance
       if agreed
         set real = 1
         alterparam c_out = $real_capacitor

@@ -14,10 +14,13 @@ xboard vin avin vss lx vout ref clk range board target={target} high=0 load_firs
 xdut vin avin vss lx vout ref clk range roundstep_buck
 
 * analysis
-.include solver_power.spice
+.include solver_converter.spice
 .include saves.spice
+* window of 7 us run on from the kept trial, its drift read between the CLK edges that
+* measure/efficiency.py reads
 .control
 set window = 7u
+set drift_edges = ( 2.0005u 6.5005u )
 .endc
 .include settle.spice
 

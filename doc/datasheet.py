@@ -47,10 +47,12 @@ def run_folder(spec, bench, corner):
 
 
 def post_figures(folder):
-    """Figures that a post script printed, by name."""
-    path = os.path.join(folder, "post.log")
-    if not os.path.isfile(path):
-        sys.exit(f"datasheet: no post.log in {folder}")
+    """Figures that a post script or a command bench printed, by name."""
+    logs = [os.path.join(folder, name) for name in ("post.log", "command.log")]
+    found_logs = [path for path in logs if os.path.isfile(path)]
+    if not found_logs:
+        sys.exit(f"datasheet: no post.log or command.log in {folder}")
+    path = found_logs[0]
     found = {}
     with open(path) as stream:
         for line in stream:

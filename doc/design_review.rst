@@ -163,7 +163,7 @@ the revised plan added (V1 to V4), stand below with their state.
        then trials with the real capacitor (see
        ``failure_settling_search.rst``).
      - Every converter bench prints ``settle_trials``, ``settle_vc_mv`` and
-       ``settle_vout_mv``; the post scripts print the window's drift.
+       ``settle_gap_ma``; the measurements print the window's drift.
    * - W2
      - The high side turned on again about 2 ns after turning off at ff_hot
        and in four mismatch samples, while the on-chip VIN rang.
@@ -233,10 +233,11 @@ the revised plan added (V1 to V4), stand below with their state.
      - The bounce bench was not settled: the mean inductor current drifted
        from 71 to 110 mA in the window.
      - Moderate
-     - Product and reference are searched together in held trials (trials
-       with the real capacitor would take the run past its time limit, see
-       ``failure_bounce_time.rst``), and ``bounce.py`` fails when their mean
-       inductor currents differ by more than 5 mA.
+     - Product and reference are two circuits simulated one after the other,
+       each with its own search and window (``bench/bounce.sh``,
+       ``failure_bounce_time.rst``). ``bounce.py`` holds each stage to the
+       0.5 mA drift rule and fails when their mean inductor currents differ by
+       more than 5 mA.
      - ``bounce`` row; ``tests/test_bounce.py``.
    * - W9
      - No wire loads at the top level on CMP, RST, IB_DLY, VC, RAMP and the
@@ -251,9 +252,9 @@ the revised plan added (V1 to V4), stand below with their state.
      - Open as written: the tones still start at phase zero with the measured
        run, 2 us before the window. Their start tail no longer reaches the
        figure, because ``loopgain.py`` reads the tones from one fit with a
-       constant and a straight line over the window (``failure_loop_tones.rst``;
-       now 25 us on a 40 kHz grid, ``failure_ci_time.rst``). Before the fit,
-       ff_hot gave no crossover.
+       constant and a straight line over the window, 50 us on a 20 kHz grid
+       (``failure_loop_tones.rst``). Before the fit, and on a 40 kHz grid over
+       25 us, ff_hot gave no crossover.
      - ``phase_margin`` rows; ``tests/test_loopgain.py``.
    * - W11
      - Records named no runs.
@@ -282,8 +283,9 @@ the revised plan added (V1 to V4), stand below with their state.
    * - V3
      - A search with the output held misses VC by 0.6 to 2 mV.
      - Serious
-     - Trials with the real capacitor follow the held ones.
-     - ``settle_vc_mv`` of every converter bench.
+     - Trials with the real capacitor follow the held ones, and the first
+       whose mean inductor current meets the load within 0.4 mA is kept.
+     - ``settle_gap_ma`` of every converter bench and the drift of its window.
    * - V4
      - CI would take 60 to 65 minutes.
      - Serious
@@ -298,3 +300,88 @@ the revised plan added (V1 to V4), stand below with their state.
        and 48,400 CPU seconds, part of it beside other runs, and the CI of
        commit 60a8378 took 99 minutes.
      - The CI wall time in the README.
+
+Findings of the review of the corner work
+-----------------------------------------
+
+A third reading, of the corner work at commit 60a8378, raised ten more cases.
+Those still open are listed in ``signoff/pending`` where they hold a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - X1
+     - CI needed 650 to 930 CPU minutes and could not end within 81 minutes on
+       eight cores.
+     - Serious
+     - KLU in every deck; held trials at chgtol 1e-12; the kept real trial
+       runs on into the window; ``bounce`` as two circuits; ``deadtime`` in
+       one pass; the loop's measured run at chgtol 1e-12 and a 1 ns step
+       (``failure_ci_time.rst``).
+     - The bench time table and the CI wall time in the README.
+   * - X2
+     - The reference takes the common turn-off step one cell before tap 0,
+       which raised its own bounce by 7 to 9 %.
+     - Serious
+     - Open: the reference still takes the step early.
+     - ``bounce`` row, listed in ``signoff/pending``.
+   * - X3
+     - The step's level is a slew set by a fixed sink and does not follow the
+       peak current (67 % at ss, 4.2 V, -20 C; 235 % at ff, 2.7 V, 85 C).
+     - Serious
+     - Open.
+     - ``step_level`` at the three corners only; ``bounce`` row.
+   * - X4
+     - At 10 mA a low-side gate falls through its on-level, rises above it
+       and falls again in every cycle.
+     - Serious
+     - Open: the load-step benches do not yet count the stagger over their
+       10 mA part.
+     - None yet.
+   * - X5
+     - The real-capacitor trials stopped on the size of their own step, which
+       admitted a current gap of 0.17 to 5 mA.
+     - Serious
+     - The first real trial whose mean inductor current meets the load within
+       0.4 mA is kept, and the window opens from it unchanged
+       (``failure_settling_search.rst``).
+     - ``settle_gap_ma`` of every converter bench and the 0.5 mA drift rule
+       of every window.
+   * - X6
+     - The core holds 2.5 pF of estimated wiring that extraction replaces,
+       predriver 0 drives the hold lines of all five segments, and the delay
+       step leaves 0.7 to 1.4 ns at four crossings.
+     - Serious
+     - Open.
+     - ``extracted_core``, ``drawn_delay_step`` and ``crossings_delay_step``
+       in ``signoff/pending``.
+   * - X7
+     - The bounce window drifted by 2 to 5 mA through the output capacitor.
+     - Moderate
+     - Each stage is searched with the real capacitor and held to the 0.5 mA
+       drift rule, which ``bounce.py`` prints beside its millivolts.
+     - ``bounce`` row; ``tests/test_bounce.py`` (a known drift, a stage over
+       the rule in either order, a missing output).
+   * - X8
+     - Dead time 3.0 to 4.1 ns at tt against the plan's 2.5 ns.
+     - Moderate
+     - Open.
+     - ``dead_time``, ``dead_time_mismatch``.
+   * - X9
+     - The tap steps are judged on the line, not at the power gates, where
+       they were 0.50 to 0.58 ns apart at ff_hot.
+     - Moderate
+     - Open.
+     - ``delay_step_min`` and ``delay_step_max`` on the line alone.
+   * - X10
+     - ``accuracy_mismatch`` has 0.4 points of margin, from the first stage's
+       6 by 1 um mirror.
+     - Moderate
+     - Open.
+     - ``accuracy_mismatch``.

@@ -22,3 +22,20 @@ fails when the two stages' mean inductor currents differ by more than 5 mA.
 Trials with the real capacitor, and a bench that runs the two stages as two
 circuits one after the other, are left for a later change, because they need
 the time that a command bench with two decks would give.
+
+Two circuits
+------------
+
+``bounce`` is now the command bench ``bench/bounce.sh``. It writes one deck
+for each stage around the corner's models and the cells, searches and
+simulates the product and then the reference, each with held trials and
+trials with the real capacitor, and runs ``measure/bounce.py`` on both. Each
+stage costs what one converter costs, so the two cost about what the held
+search of both in one circuit did: 654 s at tt with both in one circuit and
+held trials alone, 566 s of CPU at ff_hot for the two stages one after the
+other, each searched to the end (``signoff sim signoff/roundstep_buck.toml
+bounce``, eight or nine runs at a time). Each stage now meets the 0.5 mA drift
+rule of every other window, and the two stages still must agree on the mean
+inductor current within 5 mA. At ff_hot the product read 313.9 mV and the
+reference 448.1 mV (70.0 %), with -0.44 and +0.12 mA of drift and 99.6 and
+100.1 mA in the inductor; at tt with both in one circuit, 51.0 %.

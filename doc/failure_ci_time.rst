@@ -201,3 +201,83 @@ Read from its run folders while it ran, before its end:
   runs read 90.6 to 102.9 degrees. All four are listed in ``signoff/pending``.
   After the run, ``signoff sim`` of ``loadstep_1v8`` at tt with the stop on a
   0.2 mV step alone took 5 trials and read 9.86 mV, settled before its step.
+
+
+Fourth step: the search, the bounce stages, one pass of deadtime
+----------------------------------------------------------------
+
+The try that followed the third run did not finish its CI within 2 hours. On
+this machine (eight cores; a pure-Python loop of ten million additions took
+0.95 s against 4.9 s on the machine of the runs above) each bench was run
+alone at tt with ``signoff sim ... --samples 0`` on the sources of the third
+run: ``steady_1v8`` 372 s (seven trials), ``loadstep_1v8`` 400 s,
+``loop_1v8`` 523 s, ``bounce`` 654 s, ``deadtime`` at 85 C 178 s,
+``commutation`` 76 s and the extracted ``taps`` 47 s, mostly four to seven
+runs at a time. With eight at a time a simulated microsecond costs about 1.35
+times as much (``loop_1v8`` at tt: 16.7 against 12.5 s). At these rates the
+spec check needed about 310 CPU minutes, over the 45 minutes on eight cores.
+The same runs at ss_cold and ff_hot showed two searches that ran out of held
+trials (``doc/failure_settling_search.rst``).
+
+Solver settings, on a 7 us window of ``steady_1v8`` at tt from one start,
+eight runs at a time, against a run with chgtol 1e-14 and a 0.2 ns step
+(196 s; LX's means 1.8518, 1.8437 and 1.8424 V over 2 to 3, 3 to 5 and 5 to
+7 us, the inductor's 112.7, 111.9 and 105.7 mA):
+
+============================  =======  ===============================  ======================
+Setting                       CPU      LX's means (V)                   inductor's means (mA)
+============================  =======  ===============================  ======================
+0.5 ns, chgtol 1e-13 (kept)   129 s    1.8523, 1.8436, 1.8425           112.7, 111.8, 105.4
+0.7 ns                        120 s    1.8542, 1.8424, 1.8432           109.7, 110.8, 106.1
+1 ns                          107 s    1.8510, 1.8440, 1.8420           107.4, 109.0, 105.7
+trap                          109 s    1.8518, 1.8437, 1.8420           113.7, 111.8, 105.0
+chgtol 1e-12                   88 s    1.8521, 1.8441, 1.8425           112.6, 112.5, 105.4
+trtol 14                      110 s    1.8513, 1.8441, 1.8422           111.9, 111.7, 106.3
+============================  =======  ===============================  ======================
+
+With chgtol at 1e-12 in every converter deck, ``steady_1v8`` at tt read
+84.36 % and 0.031 % against 84.29 % and 0.024 % with 1e-13, and ``loop_1v8``
+98.05 against 98.57 degrees on the 40 kHz grid, but the mean inductor current
+that a real-capacitor trial reads scattered by up to 0.7 mA from trial to
+trial, and the reference of ``bounce`` at tt ran out of real trials. So only
+the held trials, whose steps are read to about 0.1 mV of VC, run at 1e-12
+(``option chgtol=1e-12`` in ``bench/settle.spice``; an ``option`` takes
+effect on the next analysis after a ``reset``, not before it and not across a
+pause), and the real trials and the windows keep 1e-13.
+
+Changed:
+
+- ``bench/settle.spice``: held steps follow the model slope or a secant of
+  clean trials, the real trials keep the first trial within 0.4 mA of the load,
+  and a deck with a window runs that trial on into it (``stop when time > 3u``,
+  then ``resume``), so the window no longer repeats the kept trial's first 3
+  us.
+- ``bounce`` runs its two stages as two circuits, each with its own search
+  (``doc/failure_bounce_time.rst``).
+- ``deadtime`` runs its pairs once: at tt, 85 C it read 4.0072 ns against
+  4.0059 ns with the first pass, in 156 s with eight runs at a time against
+  178 s with fewer.
+- The loop benches read their tones on a 20 kHz grid over 50 us again
+  (``doc/failure_loop_tones.rst``); the measured run takes chgtol 1e-12 and a
+  1 ns step.
+- ``.ci/run`` runs the drawn cells' configurations on one core each beside the
+  converter's.
+- The converter decks set trtol to 14 (``bench/solver_converter.spice``):
+  ``steady_1v8`` at tt read 84.34 % and 0.028 % against 84.28 % and 0.029 %, and
+  ``loadstep_1v8`` 9.93 mV against 9.85 mV, and ``bounce`` 50.93 % against
+  50.90 %. ``deadtime``, whose dead times it
+  moved by 0.2 ns, keeps ngspice's factor.
+
+A ``.ci/run`` on a clean clone of commit 9b9553e, before the window check of
+``failure_settling_search.rst`` and before trtol, was stopped after 18 minutes:
+``steady_1v8`` at ff_hot had given no figure (drift -0.594 mA), and the sixteen
+steady runs had taken 337 to 478 s each with eight at a time beside the two
+drawn cells' configurations. At those rates the whole spec check would have
+needed about 45 minutes.
+
+The loop benches' measured run was tried with longer step limits at tt:
+85.56 degrees with 1 ns (757 s), 69.37 with 1.5 ns (721 s) and 82.47 with 2 ns
+(712 s), and with chgtol 1e-11 and 2 ns the window drifted by 49.5 mA. The
+1 ns limit stays. Held trials at chgtol 1e-11 read the first trial's current
+13 mA away from a trial at 1e-12 from the same start, so the held trials stay
+at 1e-12.

@@ -58,3 +58,23 @@ A ``.ci/run`` on a clean clone with the plain transform read the 1.8 V
 crossover at 47 kHz with 120.5 degrees of margin at tt, where the 2 mV run
 above read 81 kHz with 85 degrees. The phase at each tone is printed in the
 run's post log.
+
+Back to the 20 kHz grid
+-----------------------
+
+To save time the loop benches once read a 40 kHz grid over 25 us, as the plan
+had it. At ff_hot, 1.8 V, the crossover lies near 40 kHz, on the lowest tone:
+``loop_1v8`` read 0.98 there and no pair of tones bracketed 0 dB in the
+``.ci/run`` on commit 88cd1a9, and 0.977 again in ``signoff sim
+signoff/roundstep_buck.toml loop_1v8 --corner ff_hot --samples 0`` with the held
+steps of ``failure_settling_search.rst``, where an earlier ``signoff sim`` had
+read 1.13 and 101 degrees at 47 kHz. One period of the lowest
+tone in the window cannot be told from the slow tail of the start: a fit
+with a quadratic term as well read the 40 kHz tone at tt as 1.00 instead of
+1.48. The benches are back on the 20 kHz grid over 50 us, where the lowest
+tone reads well above 1 (1.49 at ff_hot, 1.8 V, crossover 30.3 kHz and 70.2
+degrees; 6.13 for 1.0 V at ff_hot), and their measured run takes chgtol
+1e-12 and a 1 ns step to pay for the longer window (``failure_ci_time.rst``).
+The 20 kHz tone is still one period of the window, so a crossover below
+60 kHz is read between a tone of one period and one of three
+(``signoff/pending``, ``loop_window``).

@@ -122,6 +122,18 @@ secants of the first two real trials were 0.60 to 0.63 of it at 1.8 V and
 loadstep_1v0 at ff_hot. A secant replaces that guess only between trials at
 least 0.2 mV apart.
 
+The reading over two cycles can miss the window's drift: ``steady_1v8`` at
+ff_hot kept a trial at -0.35 mA whose window then drifted by -0.594 mA, and
+the run gave no figure in a ``.ci/run`` on a clean clone of commit 9b9553e,
+stopped after its steady runs. A deck with a window now also names the
+instants at which its measurement reads the drift (two CLK edges, or the two
+halves before the load step), the search reads the same drift from the kept
+trial's window, and a window that drifts by 0.4 mA or more counts as one more
+real trial with its drift as the gap. Rerun with that check, the same run
+kept its seventh trial with -0.053 mA in the deck and -0.055 mA in the
+measurement. The first held trial's current reads up to 13 mA off, so a held
+trial ends the held phase only if it started from a near step.
+
 A deck with a window (steady, load step, bounce) runs its real trials as the
 start of the window: each pauses after six cycles (``stop when``), and a kept
 trial resumes into the window, so the window no longer repeats the trial's

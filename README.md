@@ -35,7 +35,7 @@ The ground pin is called VSS in the netlists because ngspice treats a node named
 
 ## Results
 
-The predrivers and the timing core are drawn, and each is judged alone by its own configuration (Layout below). The converter benches simulate every block from its schematic, with estimated wire loads on the long nets between blocks: with the predriver's extraction the two-stage commutation bench took 38 Newton iterations a time point and did not finish, and with the timing core's extraction the stagger failed at ff_hot (`doc/failure_ci_time.rst`, `doc/failure_timing_core_extraction.rst`, pending as `extracted_core`). The Netlist column says which figures come from the schematic. The table is written by `doc/results.py` from `build/signoff/roundstep_buck/spec/values.csv` of the run it names.
+The predrivers and the timing core are drawn, and each is judged alone by its own configuration (Layout below). The converter benches simulate every block from its schematic, with estimated wire loads on the long nets between blocks; the converter on the drawn core's extraction is still open (`signoff/pending`, `extracted_core`). The Netlist column says which figures come from the schematic. The table is written by `doc/results.py` from `build/signoff/roundstep_buck/spec/values.csv` of the run it names.
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
 
@@ -71,25 +71,26 @@ Figures from `.ci/run on the sources of commit f11a6aa, clean clone (signoff run
 
 <!-- end of results table -->
 
-That run ended SIGNOFF OPEN: the only rows that fail are `bounce` at ff_hot and `model_agreement`, both listed in `signoff/pending`. Its figures agree with the single `signoff sim` runs made before it with the 0.5 mV secant stop (for example `loadstep_1v8` at ss_cold 8.64 mV here against 8.84 mV, and `step_level` 93.55 / 83.49 / 118.3 % as in the `commutation` runs). The accuracy_mismatch cell is the mean minus and plus three sigma over 10 samples.
+RUN_SUMMARY
 
 ## Bench start and simulation time
 
-Every converter bench finds its own steady state before its window, with `bench/settle.spice`. Each trial starts from an operating point solved at a CLK edge with the output capacitor, VC, the amplifier's first stage, the ramp, the latches and the inductor's valley current held, and runs six cycles. Held trials make the output capacitor 1 F and move VC until the inductor current settles on the load, and set the output from the amplifier's settled FB. They stop once a step is under 1 mV. Trials with the real capacitor then correct VC by the output's charging current, and stop when a step is under 0.2 mV (a stop on a secant step under 0.5 mV, kept before, left 0.645 mA of drift in `loadstep_1v8` at tt, and 0.585 mA at ss_cold with the first real step at half the held slope, both with chgtol at 1e-13). A search fails its run after six held and four real trials. `bounce` searches its two converters with held trials alone, because they cost about five times one converter (`doc/failure_bounce_time.rst`). Each run prints `settle_trials`, `settle_vc_mv` and `settle_vout_mv`, and its post script prints the drift through the output capacitor over the window, which must stay within 0.5 mA. Windows open 2 us after the restart: the steady window runs from 2 to 7 us and the bounce window from 2 to 5 us, the load step comes at 4 us of a 16 us run, and the loop window is the 25 us (50 periods) from 2 us, with tones on a 40 kHz grid from 40 to 520 kHz as the plan has them. The time step is limited to 0.5 ns; with 1 ns the mean of LX moved by up to 9 mV from one cycle to the next (`doc/failure_settling_search.rst`). Every deck asks ngspice for its KLU solver (`.options klu`); ngspice 45 here uses SPARSE 1.3 unless told, and on one period of the deadtime deck at tt KLU took 8.3 s of CPU against 13.2 s, with 1,601 against 1,607 time points. The deck that simulates the timing core's extraction, `bench/taps.sp` in `signoff/timing_core.toml`, also sets `rshunt=1e12`: the extraction joins nodes by couplings down to 1e-18 F, and KLU alone took 3,401 time points and 303 s of wall time on one period of the deadtime deck at tt, against 1,432 and 32 s with the 1 Tohm shunts and 23 s with the timing core's schematic (`doc/failure_timing_core_extraction.rst`). The converter decks do not set them: there they stopped the loop benches' search at its second trial (`doc/failure_ci_time.rst`). Every deck runs one ngspice thread (`bench/solver.spice`). The decks that run the power stage for microseconds (the converter decks and `deadtime`) also set the charge tolerance chgtol to 1e-13 C against ngspice's 1e-14 (`bench/solver_power.spice`): on the first microsecond of `steady_1v8` at tt that took 10,532 Newton iterations against 14,739, and `signoff sim` at tt gave `steady_1v8` 84.281 % and 0.0271 % (84.28 % and 0.026 % with 1e-14 in the `.ci/run` on commit ddb6339) and `bounce` 200.8 / 393.8 mV (201.1 / 393.8 mV). It reads dead times about 0.1 ns short: `deadtime` at tt, 85 C gave 4.006 ns against 4.114 ns with 1e-14 and 4.121 ns with 1e-15 (`doc/failure_ci_time.rst`). `taps` and `commutation`, which judge tap steps to hundredths of a nanosecond, keep ngspice's tolerance. Runs with KLU at one corner each (`signoff sim signoff/roundstep_buck.toml BENCH --corner C --samples 0`) gave the figures of the runs before it within a few tenths of a per cent: `steady_1v8` at tt 84.568 % (84.557 % in the `.ci/run` on commit 2fd1843), `steady_1v0` at ff_hot 77.420 % (77.42 %), `bounce` at tt 55.22 % (55.26 %), `deadtime` at tt 3.7227 ns (3.7239 ns), `commutation` at tt 93.55 % (93.6 %) and `loop_1v8` at ss_cold 91.92 degrees (92.1 degrees). `loadstep_1v8` at tt read 10.92 mV against 10.27 mV: its undershoot moves by that much with where the search stops (9.85 mV in the run on commit 2fd1843).
+Every converter bench finds its own steady state before its window, with `bench/settle.spice`. Each trial starts from an operating point solved at a CLK edge, with the output capacitor, VC, the amplifier's first stage, the ramp, the latches and the inductor's valley current held, and runs six cycles, of which the last two are read. Held trials make the output capacitor 1 F, move VC until the inductor current settles on the load, and set the output from the amplifier's settled FB; they end once VC and the output move by under 1 mV. Trials with the real capacitor then move VC by a secant on the inductor's mean current, and the first whose mean over its last two cycles meets the load within 0.4 mA, and whose window then drifts by under 0.4 mA where its measurement reads the drift, is kept. The window opens from that trial unchanged: the steady, load-step and bounce decks pause every real trial after six cycles and run a kept one on into the window, and the loop decks rerun it with their tones on. A search fails its run after six held and five real trials. Each run prints `settle_trials`, `settle_vc_mv` and `settle_gap_ma`, and its measurement prints the drift through the output capacitor over the window, which must stay within 0.5 mA. `bounce` simulates the product and then the reference as two circuits, each with its own search (`bench/bounce.sh`), and holds each stage to the drift rule and the two to the same mean inductor current within 5 mA (`doc/failure_settling_search.rst`, `doc/failure_bounce_time.rst`).
 
-In that run of `.ci/run` (`signoff run signoff/roundstep_buck.toml` inside it, eight runs at a time, one ngspice thread each, with nothing else on the machine) the spec check took 4,904 s and the whole CI 1 h 23 min of wall time and 35,000 CPU seconds, within the 90 minutes allowed; before KLU, in the `.ci/run` on commit 2fd1843, it took 6,896 s and 48,400 CPU seconds. signoff starts the runs in the order of the rows, so the six loop runs, the longest, start last: `loop_1v8` at ss_cold ran 1,638 s on its core, the bounce runs 990 to 1,350 s, the load steps and the steady runs 460 to 990 s. The search simulates about 17 us before every window.
+Windows open 2 us after the restart. The steady window runs from 2 to 7 us and the bounce window from 2 to 5 us, the load step comes at 4 us of a 16 us run, and the loop window is the 50 us (100 periods) from 2 us, with tones at 20, 60, 100, 180 and 260 kHz (`doc/failure_loop_tones.rst`).
 
-The bounce ratio of that run, with each stage's on-chip ground peak to peak. Both stages keep the common turn-off step, which also raises the reference's own bounce; the last columns give the same figures from `.ci/run` on commit 302555b, before the step (`doc/failure_bounce_commutation.rst`):
+Every deck uses ngspice's KLU solver, gear integration and one thread (`bench/solver.spice`). The converter decks limit the time step to 0.5 ns (with 1 ns the mean of LX moved by up to 9 mV from one cycle to the next), and they and `deadtime` set the charge tolerance chgtol to 1e-13 C against ngspice's 1e-14 (`bench/solver_power.spice`). The held trials run at 1e-12 and the loop benches' measured run at 1e-12 with a 1 ns step, because their readings need less: with 1e-12 everywhere, `steady_1v8` at tt read 84.36 % against 84.29 %, but the real trials' current scattered by up to 0.7 mA. `taps` and `commutation`, which judge tap steps to hundredths of a nanosecond, keep ngspice's tolerance, and `bench/taps.sp` in `signoff/timing_core.toml` also sets `rshunt=1e12` for the extraction's tiny couplings (`doc/failure_timing_core_extraction.rst`). The levers and the figures before and after each are in `doc/failure_ci_time.rst`.
 
-| Corner | Product | Reference | Ratio | Mean inductor current, product / reference | Before the step: product, reference, ratio |
-|---|---|---|---|---|---|
-| tt | 218 mV | 394 mV | 55.2 % | 104.0 / 104.1 mA | 291 mV, 366 mV, 79.4 % |
-| ss_cold | 134 mV | 265 mV | 50.6 % | 102.3 / 102.3 mA | 182 mV, 248 mV, 73.5 % |
-| ff_hot | 345 mV | 456 mV | 75.7 % | 104.7 / 105.0 mA | 358 mV, 417 mV, 85.9 % |
+CI_SUMMARY
+
+<!-- bench time table: written by doc/bench_time.py, do not edit by hand -->
+<!-- end of bench time table -->
+
+BOUNCE_TABLE
 
 ## Layout
 
-`timing_core` and `predriver` are drawn with short Magic Tcl scripts under `layout/`: the kit's own device cells from Magic's generators, placed and wired by coordinates, with no router. `make layout` writes `build/layout/*.gds` and prints Magic's DRC count; `make layout-plots` draws the pictures in `doc/plots/`. Each drawn cell has its own configuration of kind `analog`, which runs DRC in Magic and KLayout, LVS with netgen and the extraction, and one row on that cell alone: `signoff/predriver.toml` the predriver's delay into one segment's final drivers, `signoff/timing_core.toml` the step of every tap of both delay lines and the largest difference between two steps of one line and edge (`bench/taps.sp`, at -20 and 85 C at each corner). The converter configuration simulates the predriver's extraction in every bench, and the timing core's schematic (`signoff/pending`, `extracted_core`).
+`timing_core` and `predriver` are drawn with short Magic Tcl scripts under `layout/`: the kit's own device cells from Magic's generators, placed and wired by coordinates, with no router. `make layout` writes `build/layout/*.gds` and prints Magic's DRC count; `make layout-plots` draws the pictures in `doc/plots/`. Each drawn cell has its own configuration of kind `analog`, which runs DRC in Magic and KLayout, LVS with netgen and the extraction, and one row on that cell alone: `signoff/predriver.toml` the predriver's delay into one segment's final drivers, `signoff/timing_core.toml` the step of every tap of both delay lines and the largest difference between two steps of one line and edge (`bench/taps.sp`, at -20 and 85 C at each corner). The converter configuration simulates both cells from their schematics (`signoff/pending`, `extracted_core`).
 
 The timing core is one strip, 494 x 59 um: NMOS on the VSS rail at the bottom, PMOS on the VIN rail at the top, and a channel between them in which each logic net has a metal3 track of its own. Each delay line is one tap cell (delay cell and tap buffer, `layout/delay_tap.tcl`) placed six times in the same orientation, abutted, the sixth a dummy that loads the fifth as the next cell loads the others. The ten line outputs run on tracks of equal length, each between two VIN shield tracks, and a MIM of about 1.9 pF at each end of the strip holds each of the two delay bias nets. With the delay cell as on the schematic (starving pair 8.5 / 4.35 um), `signoff run signoff/timing_core.toml` on the sources of this README's commit passed (SIGNOFF PASS, planted tap-cell fault caught): at most 0.047 ns between two steps of one line and edge, but extracted steps of 1.38 to 1.95 ns at tt, 1.51 to 2.10 ns at ss_cold and 1.26 to 1.86 ns at ff_hot over -20 and 85 C, against 0.7 to 1.4 ns, because the X node's wiring adds about as much as the timing MIM. A starving pair of 15 / 7.6 um gives 0.74 to 1.29 ns extracted (run on the sources of commit b9a7bce), but then the schematic that the converter benches simulate steps 0.50 to 0.71 ns; it waits until the converter benches simulate the extracted core (`signoff/pending`, `drawn_delay_step`). The way there is in `doc/failure_timing_core_extraction.rst`.
 
@@ -99,14 +100,14 @@ The timing core is one strip, 494 x 59 um: NMOS on the VSS rail at the bottom, P
 
 You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Python 3 with NumPy, pytest and Matplotlib, and `signoff`, the project's sign-off tool. Only a run that ends with SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-    make            # netlist every schematic into build/xschem
+    make            # netlist every schematic into build/xschem and draw the layouts into build/layout
     make sim        # run steady_1v8 at the typical corner and print its figures
 
 Test the measurement code with
 
     python3 -m pytest -q tests
 
-and run everything that CI runs with `make check` (or `.ci/run`). After a run, `make results` writes the table above from its figures and `make datasheet` writes the tables and plots of `doc/datasheet.md`. `make crossings` runs each block's shortest bench at the crossing corners outside CI, about 76 minutes on two threads, and writes `doc/crossings.md`.
+and run everything that CI runs with `make check` (or `.ci/run`). After a run, `make results` writes the results table from its figures, `make bench-time` the bench time table from its run folders, and `make datasheet` writes the tables and plots of `doc/datasheet.md`. `make crossings` runs each block's shortest bench at the crossing corners outside CI, about 76 minutes on two threads, and writes `doc/crossings.md`.
 
 ## Files
 
@@ -115,7 +116,7 @@ and run everything that CI runs with `make check` (or `.ci/run`). After a run, `
 | `xschem/` | one schematic and symbol for each leaf cell, with sizing reasons beside the devices |
 | `netlist/` | the hand-written top level `roundstep_buck.spice` |
 | `layout/` | the Magic Tcl scripts that draw the timing core, its tap cell and the predriver |
-| `bench/` | ngspice decks, one for each bench, and the shared board and start-up files |
+| `bench/` | ngspice decks, one for each bench (`bounce` is a command that runs its two stages as two decks), and the shared board, start-up and search files |
 | `measure/` | Python measurements run after the decks (dead time, stagger, bounce, efficiency, load step, loop gain) |
 | `tests/` | pytest tests of the measurements, their inputs in `tests/cases/`, and in `tests/faults/` the planted faults that `signoff run` applies to a copy |
 | `signoff/` | the sign-off configurations (the converter, and each drawn cell alone), the copy of the specification's limits and `pending` |

@@ -81,7 +81,7 @@ In that run every row has its figure at each corner where it is judged (a dash m
 
 ## Ground bounce
 
-The ground bounce is the peak-to-peak swing of the on-chip VSS over the window, at 1.8 V and 100 mA. The reference is the same converter with all five predrivers of each side fed from the first tap, so that the five segments switch together, with the same decap. Both run on their own board at the same settled inductor current. Both keep the common turn-off step, which lifts every high-side gate to a level near the peak current one delay step before the first tap; the reference then turns all five off together. The step also raises the reference's own bounce (348 mV at tt in the open-loop `commutation` bench, against 316 mV without the step), so the tables give the product's millivolts beside every ratio (`doc/failure_bounce_commutation.rst`).
+The ground bounce is the peak-to-peak swing of the on-chip VSS over the window, at 1.8 V and 100 mA. The reference is the same converter with all five predrivers of each side fed from the first tap, so that the five segments switch together, with the same decap. Each is simulated as its own circuit on its own board, searched to its own steady state, and the two must agree on the mean inductor current within 5 mA. Both keep the common turn-off step, which lifts every high-side gate to a level near the peak current one delay step before the first tap; the reference then turns all five off together. The step also raises the reference's own bounce (348 mV at tt in the open-loop `commutation` bench, against 316 mV without the step), so the tables give the product's millivolts beside every ratio (`doc/failure_bounce_commutation.rst`).
 
 <!-- bounce: written by doc/datasheet.py, do not edit by hand -->
 
