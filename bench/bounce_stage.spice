@@ -13,7 +13,7 @@
 xboard vin avin vss lx vout ref clk range board target={target} high=1 load_first={load} load_second={load} cout={c_out}
 
 * analysis
-.include solver_converter.spice
+.include solver_power.spice
 .include saves.spice
 * window of 5 us run on from the kept trial, its drift read between the CLK edges that
 * measure/bounce.py reads

@@ -15,7 +15,7 @@ xboard vin avin vss lx vout ref clk range board target={target} high=0 load_firs
 xdut vin avin vss lx vout ref clk range roundstep_buck
 
 * analysis
-.include solver_converter.spice
+.include solver_power.spice
 .include saves.spice
 * The window ends 12 us after the step: in the .ci/run on commit ddb6339 the output's lowest
 * point came 4.5 to 7.5 us after the step at every corner of both ranges, and its 2 us means were

@@ -29,7 +29,7 @@ vtone5 vsense tone4 sin(0 {tone} 260k)
 * which keeps the output's drift from their start transient under the settling rule. The
 * measured run takes chgtol at 1e-12 and a 1 ns step limit, which cost about half as much as
 * the search's settings (doc/failure_ci_time.rst).
-.include solver_converter.spice
+.include solver_power.spice
 .include saves.spice
 .save v(vsense)
 .include settle.spice

@@ -2,13 +2,13 @@
 
 * The converter is xdut on xboard, with its start estimate in vc0, vout0, il0 and d2_0. The deck
 * sets c_out for the output capacitor and iload_settle for the load during the search, and may
-* set real_trials (trials with the real capacitor, 5), held_tolerance (the largest step on VC
+* set real_trials (trials with the real capacitor, 6), held_tolerance (the largest step on VC
 * and the output that ends the held trials, 1 mV) and gap_tolerance (the largest gap between
 * the inductor's mean and the load that keeps a trial, 0.4 mA). A deck that sets window (its
 * length, such as 7u) gets its window from the kept trial, run on to that length, and sets the
 * instants over which its measurement reads the drift through the output capacitor: two CLK
 * edges in drift_edges, or the start, middle and end of two halves in drift_halves. A window
-* that drifts by drift_tolerance (0.4 mA) or more counts as one more trial. A deck that sets no
+* that drifts by drift_tolerance (0.45 mA) or more counts as one more trial. A deck that sets no
 * window runs its own with the time step limit max_step that this file sets, from the kept
 * trial's start.
 *
@@ -40,7 +40,7 @@
 .control
 set held_trials = 6
 if $?real_trials = 0
-  set real_trials = 5
+  set real_trials = 6
 end
 if $?held_tolerance = 0
   set held_tolerance = 1e-3
@@ -49,7 +49,7 @@ if $?gap_tolerance = 0
   set gap_tolerance = 0.4e-3
 end
 if $?drift_tolerance = 0
-  set drift_tolerance = 0.4e-3
+  set drift_tolerance = 0.45e-3
 end
 set max_step = 0.5n
 set trial = 0

@@ -14,7 +14,7 @@ xboard vin avin vss lx vout ref clk range board target={target} high=1 load_firs
 xdut vin avin vss lx vout ref clk range roundstep_buck
 
 * analysis
-.include solver_converter.spice
+.include solver_power.spice
 .include saves.spice
 * window of 7 us run on from the kept trial, its drift read between the CLK edges that
 * measure/efficiency.py reads

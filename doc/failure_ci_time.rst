@@ -262,12 +262,6 @@ Changed:
   1 ns step.
 - ``.ci/run`` runs the drawn cells' configurations on one core each beside the
   converter's.
-- The converter decks set trtol to 14 (``bench/solver_converter.spice``):
-  ``steady_1v8`` at tt read 84.34 % and 0.028 % against 84.28 % and 0.029 %, and
-  ``loadstep_1v8`` 9.93 mV against 9.85 mV, and ``bounce`` 50.93 % against
-  50.90 %. ``deadtime``, whose dead times it
-  moved by 0.2 ns, keeps ngspice's factor.
-
 A ``.ci/run`` on a clean clone of commit 9b9553e, before the window check of
 ``failure_settling_search.rst`` and before trtol, was stopped after 18 minutes:
 ``steady_1v8`` at ff_hot had given no figure (drift -0.594 mA), and the sixteen
@@ -278,6 +272,14 @@ needed about 45 minutes.
 The loop benches' measured run was tried with longer step limits at tt:
 85.56 degrees with 1 ns (757 s), 69.37 with 1.5 ns (721 s) and 82.47 with 2 ns
 (712 s), and with chgtol 1e-11 and 2 ns the window drifted by 49.5 mA. The
-1 ns limit stays. Held trials at chgtol 1e-11 read the first trial's current
+1 ns limit stays.
+
+Tried and not kept: trtol at 14 in the converter decks. ``signoff sim`` at tt
+gave ``steady_1v8`` 84.34 % and 0.028 % against 84.28 % and 0.029 %,
+``loadstep_1v8`` 9.93 mV against 9.85 mV and ``bounce`` 50.93 % against
+50.90 %, but in a ``.ci/run`` on a clean clone of commit bcdc9a7 the real
+trials' current stayed near +1 mA while VC moved by 0.24 mV a trial, and
+``steady_1v0`` at tt and two mismatch samples of ``steady_1v8`` ran out of
+trials; that run was stopped after 18 minutes. Held trials at chgtol 1e-11 read the first trial's current
 13 mA away from a trial at 1e-12 from the same start, so the held trials stay
 at 1e-12.

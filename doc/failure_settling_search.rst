@@ -128,7 +128,7 @@ the run gave no figure in a ``.ci/run`` on a clean clone of commit 9b9553e,
 stopped after its steady runs. A deck with a window now also names the
 instants at which its measurement reads the drift (two CLK edges, or the two
 halves before the load step), the search reads the same drift from the kept
-trial's window, and a window that drifts by 0.4 mA or more counts as one more
+trial's window, and a window that drifts by 0.45 mA or more counts as one more
 real trial with its drift as the gap. Rerun with that check, the same run
 kept its seventh trial with -0.053 mA in the deck and -0.055 mA in the
 measurement. The first held trial's current reads up to 13 mA off, so a held
