@@ -38,7 +38,7 @@
 .csparam c_held={held_capacitor}
 
 .control
-set held_trials = 6
+set held_trials = 8
 if $?real_trials = 0
   set real_trials = 6
 end
@@ -240,9 +240,9 @@ dowhile $settled = 0
     echo "settle: trial $trial vc $&vc_new V step $&vc_change V, output step $&vout_change V"
 
     * go to the real capacitor once a held trial after the first moves VC and the output by
-    * under held_tolerance; the first trial's current reads off by up to 13 mA
+    * under held_tolerance; the first trial starts the amplifier's first stage off its mean
     if $real = 0
-      let agreed = clean and abs(vc_change) lt $held_tolerance and abs(vout_change) lt $held_tolerance
+      let agreed = $trial gt 1 and abs(vc_change) lt $held_tolerance and abs(vout_change) lt $held_tolerance
       if agreed
         set real = 1
         alterparam c_out = $real_capacitor

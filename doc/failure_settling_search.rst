@@ -131,8 +131,12 @@ halves before the load step), the search reads the same drift from the kept
 trial's window, and a window that drifts by 0.45 mA or more counts as one more
 real trial with its drift as the gap. Rerun with that check, the same run
 kept its seventh trial with -0.053 mA in the deck and -0.055 mA in the
-measurement. The first held trial's current reads up to 13 mA off, so a held
-trial ends the held phase only if it started from a near step.
+measurement. The first held trial, which starts the amplifier's first stage
+off its mean, no longer ends the held phase. A rule that let only a trial
+started from a near step end it ran mismatch sample 6 of ``steady_1v8`` at tt
+out of its six held trials (held readings 10 mA apart at one VC after a far
+step) in a ``.ci/run`` on a clean clone of commit 947d8a8, stopped there; the
+held phase may now take eight trials.
 
 A deck with a window (steady, load step, bounce) runs its real trials as the
 start of the window: each pauses after six cycles (``stop when``), and a kept
