@@ -298,7 +298,9 @@ the revised plan added (V1 to V4), stand below with their state.
        1 h 23 min and 35,000 CPU seconds, within the 90 minutes but not the
        plan's 60 to 65; before KLU the run on commit 2fd1843 took 1 h 55 min
        and 48,400 CPU seconds, part of it beside other runs, and the CI of
-       commit 60a8378 took 99 minutes.
+       commit 60a8378 took 99 minutes. With the changes of X1 the ``.ci/run``
+       on commit 6ca3ed6 took 47 min 16 s and 342 CPU minutes, over the
+       45 minutes aimed at.
      - The CI wall time in the README.
 
 Findings of the review of the corner work
@@ -324,7 +326,9 @@ Those still open are listed in ``signoff/pending`` where they hold a row.
        runs on into the window; ``bounce`` as two circuits; ``deadtime`` in
        one pass; the loop's measured run at chgtol 1e-12 and a 1 ns step
        (``failure_ci_time.rst``).
-     - The bench time table and the CI wall time in the README.
+     - The bench time table and the CI wall time in the README: 47 min 16 s
+       and 342 CPU minutes in the ``.ci/run`` on commit 6ca3ed6, so open
+       against the 45 minutes.
    * - X2
      - The reference takes the common turn-off step one cell before tap 0,
        which raised its own bounce by 7 to 9 %.

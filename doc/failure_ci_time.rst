@@ -283,3 +283,19 @@ trials' current stayed near +1 mA while VC moved by 0.24 mV a trial, and
 trials; that run was stopped after 18 minutes. Held trials at chgtol 1e-11 read the first trial's current
 13 mA away from a trial at 1e-12 from the same start, so the held trials stay
 at 1e-12.
+
+Fourth run
+----------
+
+``.ci/run`` on a clean clone of commit 6ca3ed6, with an empty HOME and
+nothing else on the machine, passed: SIGNOFF OPEN for the converter (bounce
+at ff_hot, model_agreement and the listed fault miss), SIGNOFF PASS for the
+timing core and the predriver. It took 47 min 16 s of wall time and 342 CPU
+minutes, over the 45 minutes aimed at. The spec check took 2,751 s; its runs
+are in the README's bench time table (``doc/bench_time.py``). The steady runs
+took 6.0 to 8.4 minutes each, the loop runs 10.5 to 14.8, the load steps 9.9
+to 14.1 and the bounce runs 10.1 to 11.4; the loop runs start late in the
+order of the rows and set the end of the check. Every search settled (every
+window within 0.45 mA as the deck reads it, within 0.5 mA as the
+measurements read it).
+

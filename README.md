@@ -39,39 +39,39 @@ The predrivers and the timing core are drawn, and each is judged alone by its ow
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
 
-Figures from `.ci/run on the sources of commit f11a6aa, clean clone (signoff run signoff/roundstep_buck.toml)`; a dash means that the run gave no figure there, and `signoff/pending` gives the reason for every row that is not met.
+Figures from `.ci/run on commit 6ca3ed6, clean clone (signoff run signoff/roundstep_buck.toml)`; a dash means that the run gave no figure there, and `signoff/pending` gives the reason for every row that is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| regulates_typical | at least -3 %, at most 3 % | 0.02523 % | – | – | schematic |
+| regulates_typical | at least -3 %, at most 3 % | 0.02921 % | – | – | schematic |
 | staggers_1v8 | at most 0 cycles | 0 cycles | 0 cycles | 0 cycles | schematic |
 | staggers_1v0 | at most 0 cycles | 0 cycles | 0 cycles | 0 cycles | schematic |
-| accuracy_1v8 | at least -3 %, at most 3 % | 0.02523 % | 0.01127 % | 0.03841 % | schematic |
-| accuracy_1v0 | at least -3 %, at most 3 % | 0.06339 % | 0.0499 % | 0.06504 % | schematic |
-| accuracy_mismatch | at least -3 %, at most 3 % | -2.6 to 2.194 % (2 runs) | – | – | schematic |
-| bounce | at most 60 % | 55.22 % | 50.57 % | 75.68 % | schematic |
-| bounce_stretch | at most 50 % (stretch) | 55.22 % | 50.57 % | 75.68 % | schematic |
-| dead_time | at least 1.0 ns | 3.723 to 4.085 ns (4 runs) | 5.923 to 6.597 ns (4 runs) | 3.05 to 3.351 ns (4 runs) | schematic |
-| dead_time_mismatch | at least 1.0 ns | 3.786 to 3.98 ns (20 runs) | – | – | schematic |
-| efficiency | at least 80 % | 84.57 % | 88.73 % | 82.36 % | schematic |
-| efficiency_stretch | at least 90 % (stretch) | 84.57 % | – | – | schematic |
-| undershoot_1v8 | at most 60 mV | 10.92 mV | 8.636 mV | 11.66 mV | schematic |
-| undershoot_1v0 | at most 60 mV | 9.618 mV | 8.636 mV | 11.34 mV | schematic |
+| accuracy_1v8 | at least -3 %, at most 3 % | 0.02921 % | 0.01247 % | 0.04496 % | schematic |
+| accuracy_1v0 | at least -3 %, at most 3 % | 0.06252 % | 0.06048 % | 0.08633 % | schematic |
+| accuracy_mismatch | at least -3 %, at most 3 % | -2.598 to 2.196 % (2 runs) | – | – | schematic |
+| bounce | at most 60 % | 50.9 % | 48.85 % | 70.04 % | schematic |
+| bounce_stretch | at most 50 % (stretch) | 50.9 % | 48.85 % | 70.04 % | schematic |
+| dead_time | at least 1.0 ns | 3.661 to 4.011 ns (4 runs) | 5.851 to 6.522 ns (4 runs) | 2.971 to 3.338 ns (4 runs) | schematic |
+| dead_time_mismatch | at least 1.0 ns | 3.759 to 3.979 ns (20 runs) | – | – | schematic |
+| efficiency | at least 80 % | 84.28 % | 88.58 % | 82.1 % | schematic |
+| efficiency_stretch | at least 90 % (stretch) | 84.28 % | – | – | schematic |
+| undershoot_1v8 | at most 60 mV | 9.85 mV | 8.666 mV | 11.65 mV | schematic |
+| undershoot_1v0 | at most 60 mV | 9.727 mV | 8.428 mV | 11.48 mV | schematic |
 | settling_1v8 | at most 40 us | 0 us | 0 us | 0 us | schematic |
-| settling_1v0 | at most 40 us | 0 us | 0 us | 9.035 us | schematic |
-| phase_margin_1v8 | at least 45 deg | 87.27 deg | 91.92 deg | 84.76 deg | schematic |
-| phase_margin_1v0 | at least 45 deg | 88.04 deg | 88.12 deg | 87.68 deg | schematic |
+| settling_1v0 | at most 40 us | 0 us | 0 us | 9.535 us | schematic |
+| phase_margin_1v8 | at least 45 deg | 85.56 deg | 90.67 deg | 70.25 deg | schematic |
+| phase_margin_1v0 | at least 45 deg | 97.74 deg | 87.01 deg | 90.41 deg | schematic |
 | amplifier_stability | at least 45 deg | 124.7 to 132.5 deg (2 runs) | 130.1 to 137.1 deg (2 runs) | 120.7 to 127.9 deg (2 runs) | schematic |
 | bias_startup | at least 1 uA | 9.236 uA | 6.549 uA | 13.64 uA | schematic |
-| controller_current | at most 600 uA | 187.3 uA | – | – | schematic |
+| controller_current | at most 600 uA | 187.8 uA | – | – | schematic |
 | model_agreement | at most 2 pts | – | – | – | – |
-| step_level | at least 80 %, at most 135 % | 93.55 % | 83.49 % | 118.3 % | schematic |
-| delay_step_min | at least 0.7 ns | 0.8336 to 1.132 ns (2 runs) | 0.8804 to 1.113 ns (2 runs) | 0.7715 to 0.9973 ns (2 runs) | schematic |
-| delay_step_max | at most 1.4 ns | 0.9037 to 1.201 ns (2 runs) | 0.9684 to 1.276 ns (2 runs) | 0.8279 to 1.169 ns (2 runs) | schematic |
+| step_level | at least 80 %, at most 135 % | 92.67 % | 81.8 % | 114.1 % | schematic |
+| delay_step_min | at least 0.7 ns | 0.9241 to 1.242 ns (2 runs) | 0.9534 to 1.204 ns (2 runs) | 0.8543 to 1.093 ns (2 runs) | schematic |
+| delay_step_max | at most 1.4 ns | 0.9587 to 1.308 ns (2 runs) | 1.024 to 1.36 ns (2 runs) | 0.8851 to 1.262 ns (2 runs) | schematic |
 
 <!-- end of results table -->
 
-RUN_SUMMARY
+That run ended SIGNOFF OPEN for the converter, with `bounce` at ff_hot and `model_agreement` the only rows that fail and `interlock_sense_swap` the only fault not caught, all three listed in `signoff/pending`, and SIGNOFF PASS for the timing core and the predriver. The accuracy_mismatch cell is the mean minus and plus three sigma over 10 samples.
 
 ## Bench start and simulation time
 
@@ -81,18 +81,43 @@ Windows open 2 us after the restart. The steady window runs from 2 to 7 us and t
 
 Every deck uses ngspice's KLU solver, gear integration and one thread (`bench/solver.spice`). The converter decks limit the time step to 0.5 ns (with 1 ns the mean of LX moved by up to 9 mV from one cycle to the next), and they and `deadtime` set the charge tolerance chgtol to 1e-13 C against ngspice's 1e-14 (`bench/solver_power.spice`). The held trials run at 1e-12 and the loop benches' measured run at 1e-12 with a 1 ns step, because their readings need less: with 1e-12 everywhere, `steady_1v8` at tt read 84.36 % against 84.29 %, but the real trials' current scattered by up to 0.7 mA. `taps` and `commutation`, which judge tap steps to hundredths of a nanosecond, keep ngspice's tolerance, and `bench/taps.sp` in `signoff/timing_core.toml` also sets `rshunt=1e12` for the extraction's tiny couplings (`doc/failure_timing_core_extraction.rst`). The levers and the figures before and after each are in `doc/failure_ci_time.rst`.
 
-CI_SUMMARY
+The `.ci/run` above took 47 min 16 s of wall time on eight cores and 342 CPU minutes (20,521 s of user time), over the 45 minutes that CI is aimed at. Its spec check took 2,751 s; the longest run was `loop_1v8` at ff_hot, 14.8 minutes, and the loop runs, which start late in the order of the rows, set the end of the check. The table below gives the runs of that spec check; the faults check reran `taps` twelve times (57 s) after it, and the two drawn cells' configurations ran beside it (335 s and 360 s of spec and faults checks for the timing core).
 
 <!-- bench time table: written by doc/bench_time.py, do not edit by hand -->
+
+Runs of the spec check of `.ci/run on commit 6ca3ed6, clean clone (signoff run signoff/roundstep_buck.toml)`, eight at a time on eight cores. A run's time is from its start to its last written file; each run is one ngspice thread, so it is about its CPU time.
+
+| Bench | Runs | Minutes a run | Share of the whole |
+|---|---|---|---|
+| steady_1v8 | 13 | 6.0 to 8.4 | 27 % |
+| deadtime | 16 | 2.4 to 3.4 | 14 % |
+| loop_1v8 | 3 | 11.5 to 14.8 | 12 % |
+| loadstep_1v0 | 3 | 9.9 to 14.1 | 10 % |
+| loop_1v0 | 3 | 10.5 to 11.7 | 10 % |
+| bounce | 3 | 10.1 to 11.4 | 9 % |
+| loadstep_1v8 | 3 | 10.1 to 11.5 | 9 % |
+| steady_1v0 | 3 | 5.5 to 7.6 | 6 % |
+| commutation | 3 | 1.3 to 1.4 | 1 % |
+| taps | 6 | 0.6 to 0.7 | 1 % |
+| ea_loop | 3 | 0.0 to 0.0 | 0 % |
+| startup | 3 | 0.0 to 0.0 | 0 % |
+| all | 62 | 339 in all | 100 % |
+
 <!-- end of bench time table -->
 
-BOUNCE_TABLE
+The bounce ratio of that run, with each stage's on-chip ground peak to peak, its mean inductor current and its drift through the output capacitor. Both stages keep the common turn-off step, which also raises the reference's own bounce (review finding X2, not yet mended); the last column gives the figures of the `.ci/run` on commit 302555b, before the step (`doc/failure_bounce_commutation.rst`):
+
+| Corner | Product | Reference | Ratio | Inductor, product / reference | Drift, product / reference | Before the step: product, reference, ratio |
+|---|---|---|---|---|---|---|
+| tt | 199 mV | 390 mV | 50.9 % | 100.1 / 100.2 mA | 0.06 / 0.16 mA | 291 mV, 366 mV, 79.4 % |
+| ss_cold | 128 mV | 263 mV | 48.8 % | 99.9 / 99.8 mA | -0.07 / -0.15 mA | 182 mV, 248 mV, 73.5 % |
+| ff_hot | 314 mV | 448 mV | 70.0 % | 99.6 / 100.1 mA | -0.44 / 0.12 mA | 358 mV, 417 mV, 85.9 % |
 
 ## Layout
 
 `timing_core` and `predriver` are drawn with short Magic Tcl scripts under `layout/`: the kit's own device cells from Magic's generators, placed and wired by coordinates, with no router. `make layout` writes `build/layout/*.gds` and prints Magic's DRC count; `make layout-plots` draws the pictures in `doc/plots/`. Each drawn cell has its own configuration of kind `analog`, which runs DRC in Magic and KLayout, LVS with netgen and the extraction, and one row on that cell alone: `signoff/predriver.toml` the predriver's delay into one segment's final drivers, `signoff/timing_core.toml` the step of every tap of both delay lines and the largest difference between two steps of one line and edge (`bench/taps.sp`, at -20 and 85 C at each corner). The converter configuration simulates both cells from their schematics (`signoff/pending`, `extracted_core`).
 
-The timing core is one strip, 494 x 59 um: NMOS on the VSS rail at the bottom, PMOS on the VIN rail at the top, and a channel between them in which each logic net has a metal3 track of its own. Each delay line is one tap cell (delay cell and tap buffer, `layout/delay_tap.tcl`) placed six times in the same orientation, abutted, the sixth a dummy that loads the fifth as the next cell loads the others. The ten line outputs run on tracks of equal length, each between two VIN shield tracks, and a MIM of about 1.9 pF at each end of the strip holds each of the two delay bias nets. With the delay cell as on the schematic (starving pair 8.5 / 4.35 um), `signoff run signoff/timing_core.toml` on the sources of this README's commit passed (SIGNOFF PASS, planted tap-cell fault caught): at most 0.047 ns between two steps of one line and edge, but extracted steps of 1.38 to 1.95 ns at tt, 1.51 to 2.10 ns at ss_cold and 1.26 to 1.86 ns at ff_hot over -20 and 85 C, against 0.7 to 1.4 ns, because the X node's wiring adds about as much as the timing MIM. A starving pair of 15 / 7.6 um gives 0.74 to 1.29 ns extracted (run on the sources of commit b9a7bce), but then the schematic that the converter benches simulate steps 0.50 to 0.71 ns; it waits until the converter benches simulate the extracted core (`signoff/pending`, `drawn_delay_step`). The way there is in `doc/failure_timing_core_extraction.rst`.
+The timing core is one strip, 494 x 59 um: NMOS on the VSS rail at the bottom, PMOS on the VIN rail at the top, and a channel between them in which each logic net has a metal3 track of its own. Each delay line is one tap cell (delay cell and tap buffer, `layout/delay_tap.tcl`) placed six times in the same orientation, abutted, the sixth a dummy that loads the fifth as the next cell loads the others. The ten line outputs run on tracks of equal length, each between two VIN shield tracks, and a MIM of about 1.9 pF at each end of the strip holds each of the two delay bias nets. With the delay cell as on the schematic (starving pair 8.5 / 4.35 um), `signoff run signoff/timing_core.toml` in the `.ci/run` on commit 6ca3ed6 passed (SIGNOFF PASS, planted tap-cell fault caught): at most 0.047 ns between two steps of one line and edge, but extracted steps of 1.38 to 1.95 ns at tt, 1.51 to 2.10 ns at ss_cold and 1.26 to 1.86 ns at ff_hot over -20 and 85 C, against 0.7 to 1.4 ns, because the X node's wiring adds about as much as the timing MIM. A starving pair of 15 / 7.6 um gives 0.74 to 1.29 ns extracted (run on the sources of commit b9a7bce), but then the schematic that the converter benches simulate steps 0.50 to 0.71 ns; it waits until the converter benches simulate the extracted core (`signoff/pending`, `drawn_delay_step`). The way there is in `doc/failure_timing_core_extraction.rst`.
 
 ![timing core layout](doc/plots/layout_timing_core.png)
 

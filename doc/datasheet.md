@@ -45,35 +45,35 @@ The corners are tt (3.6 V, 27 C), ss_cold (ss devices, 2.7 V, -20 C, resistors a
 
 <!-- characteristics: written by doc/datasheet.py, do not edit by hand -->
 
-Figures from `.ci/run on the sources of commit f11a6aa, clean clone (signoff run signoff/roundstep_buck.toml)`.
+Figures from `.ci/run on commit 6ca3ed6, clean clone (signoff run signoff/roundstep_buck.toml)`.
 
 | Parameter | Row | tt | ss_cold | ff_hot | Limit | Met |
 |---|---|---|---|---|---|---|
-| Output error at 1.8 V, 100 mA, typical alone | regulates_typical | 0.02523 % | – | – | at least -3 %, at most 3 % | yes |
+| Output error at 1.8 V, 100 mA, typical alone | regulates_typical | 0.02921 % | – | – | at least -3 %, at most 3 % | yes |
 | Cycles without five in-order segment edges, 1.8 V range | staggers_1v8 | 0 cycles | 0 cycles | 0 cycles | at most 0 cycles | yes |
 | Cycles without five in-order segment edges, 1.0 V range | staggers_1v0 | 0 cycles | 0 cycles | 0 cycles | at most 0 cycles | yes |
-| Output error at 1.8 V, 100 mA | accuracy_1v8 | 0.02523 % | 0.01127 % | 0.03841 % | at least -3 %, at most 3 % | yes |
-| Output error at 1.0 V, 100 mA | accuracy_1v0 | 0.06339 % | 0.0499 % | 0.06504 % | at least -3 %, at most 3 % | yes |
-| Output error at 1.8 V, 100 mA, mean and 3 sigma over mismatch | accuracy_mismatch | -2.6 to 2.194 % (2 runs) | – | – | at least -3 %, at most 3 % | yes |
-| Ground bounce against the single-tap reference, 1.8 V, 100 mA | bounce | 55.22 % | 50.57 % | 75.68 % | at most 60 % | no |
-| Ground bounce against the single-tap reference, stretch | bounce_stretch | 55.22 % | 50.57 % | 75.68 % | at most 50 % (stretch) | no |
-| Last segment off to first opposite segment on | dead_time | 3.723 to 4.085 ns (4 runs) | 5.923 to 6.597 ns (4 runs) | 3.05 to 3.351 ns (4 runs) | at least 1.0 ns | yes |
-| Dead time over mismatch, every sample | dead_time_mismatch | 3.786 to 3.98 ns (20 runs) | – | – | at least 1.0 ns | yes |
-| Efficiency at 1.8 V, 100 mA | efficiency | 84.57 % | 88.73 % | 82.36 % | at least 80 % | yes |
-| Efficiency at 1.8 V, 100 mA, typical, stretch | efficiency_stretch | 84.57 % | – | – | at least 90 % (stretch) | no |
-| Undershoot for a 10 to 100 mA step, 1.8 V range | undershoot_1v8 | 10.92 mV | 8.636 mV | 11.66 mV | at most 60 mV | yes |
-| Undershoot for a 10 to 100 mA step, 1.0 V range | undershoot_1v0 | 9.618 mV | 8.636 mV | 11.34 mV | at most 60 mV | yes |
+| Output error at 1.8 V, 100 mA | accuracy_1v8 | 0.02921 % | 0.01247 % | 0.04496 % | at least -3 %, at most 3 % | yes |
+| Output error at 1.0 V, 100 mA | accuracy_1v0 | 0.06252 % | 0.06048 % | 0.08633 % | at least -3 %, at most 3 % | yes |
+| Output error at 1.8 V, 100 mA, mean and 3 sigma over mismatch | accuracy_mismatch | -2.598 to 2.196 % (2 runs) | – | – | at least -3 %, at most 3 % | yes |
+| Ground bounce against the single-tap reference, 1.8 V, 100 mA | bounce | 50.9 % | 48.85 % | 70.04 % | at most 60 % | no |
+| Ground bounce against the single-tap reference, stretch | bounce_stretch | 50.9 % | 48.85 % | 70.04 % | at most 50 % (stretch) | no |
+| Last segment off to first opposite segment on | dead_time | 3.661 to 4.011 ns (4 runs) | 5.851 to 6.522 ns (4 runs) | 2.971 to 3.338 ns (4 runs) | at least 1.0 ns | yes |
+| Dead time over mismatch, every sample | dead_time_mismatch | 3.759 to 3.979 ns (20 runs) | – | – | at least 1.0 ns | yes |
+| Efficiency at 1.8 V, 100 mA | efficiency | 84.28 % | 88.58 % | 82.1 % | at least 80 % | yes |
+| Efficiency at 1.8 V, 100 mA, typical, stretch | efficiency_stretch | 84.28 % | – | – | at least 90 % (stretch) | no |
+| Undershoot for a 10 to 100 mA step, 1.8 V range | undershoot_1v8 | 9.85 mV | 8.666 mV | 11.65 mV | at most 60 mV | yes |
+| Undershoot for a 10 to 100 mA step, 1.0 V range | undershoot_1v0 | 9.727 mV | 8.428 mV | 11.48 mV | at most 60 mV | yes |
 | Back within 1 % after the load step, 1.8 V range | settling_1v8 | 0 us | 0 us | 0 us | at most 40 us | yes |
-| Back within 1 % after the load step, 1.0 V range | settling_1v0 | 0 us | 0 us | 9.035 us | at most 40 us | yes |
-| Converter loop phase margin, 1.8 V range | phase_margin_1v8 | 87.27 deg | 91.92 deg | 84.76 deg | at least 45 deg | yes |
-| Converter loop phase margin, 1.0 V range | phase_margin_1v0 | 88.04 deg | 88.12 deg | 87.68 deg | at least 45 deg | yes |
+| Back within 1 % after the load step, 1.0 V range | settling_1v0 | 0 us | 0 us | 9.535 us | at most 40 us | yes |
+| Converter loop phase margin, 1.8 V range | phase_margin_1v8 | 85.56 deg | 90.67 deg | 70.25 deg | at least 45 deg | yes |
+| Converter loop phase margin, 1.0 V range | phase_margin_1v0 | 97.74 deg | 87.01 deg | 90.41 deg | at least 45 deg | yes |
 | Error amplifier phase margin in its Type-3 network, both ranges | amplifier_stability | 124.7 to 132.5 deg (2 runs) | 130.1 to 137.1 deg (2 runs) | 120.7 to 127.9 deg (2 runs) | at least 45 deg | yes |
 | Bias core current after VIN ramps up from zero | bias_startup | 9.236 uA | 6.549 uA | 13.64 uA | at least 1 uA | yes |
-| Bias, amplifier, ramp and comparator current from AVIN at 3.6 V | controller_current | 187.3 uA | – | – | at most 600 uA | yes |
+| Bias, amplifier, ramp and comparator current from AVIN at 3.6 V | controller_current | 187.8 uA | – | – | at most 600 uA | yes |
 | Efficiency of the model against the transistors, 1.8 V, 100 mA | model_agreement | – | – | – | at most 2 pts | not measured |
-| Common turn-off step: switch capability at the level over the peak inductor current, 1.8 V, 100 mA | step_level | 93.55 % | 83.49 % | 118.3 % | at least 80 %, at most 135 % | yes |
-| Least tap step of both delay lines, both edges | delay_step_min | 0.8336 to 1.132 ns (2 runs) | 0.8804 to 1.113 ns (2 runs) | 0.7715 to 0.9973 ns (2 runs) | at least 0.7 ns | yes |
-| Largest tap step of both delay lines, both edges | delay_step_max | 0.9037 to 1.201 ns (2 runs) | 0.9684 to 1.276 ns (2 runs) | 0.8279 to 1.169 ns (2 runs) | at most 1.4 ns | yes |
+| Common turn-off step: switch capability at the level over the peak inductor current, 1.8 V, 100 mA | step_level | 92.67 % | 81.8 % | 114.1 % | at least 80 %, at most 135 % | yes |
+| Least tap step of both delay lines, both edges | delay_step_min | 0.9241 to 1.242 ns (2 runs) | 0.9534 to 1.204 ns (2 runs) | 0.8543 to 1.093 ns (2 runs) | at least 0.7 ns | yes |
+| Largest tap step of both delay lines, both edges | delay_step_max | 0.9587 to 1.308 ns (2 runs) | 1.024 to 1.36 ns (2 runs) | 0.8851 to 1.262 ns (2 runs) | at most 1.4 ns | yes |
 
 <!-- end of characteristics -->
 
@@ -85,13 +85,13 @@ The ground bounce is the peak-to-peak swing of the on-chip VSS over the window, 
 
 <!-- bounce: written by doc/datasheet.py, do not edit by hand -->
 
-Figures from `.ci/run on the sources of commit f11a6aa, clean clone (signoff run signoff/roundstep_buck.toml)`.
+Figures from `.ci/run on commit 6ca3ed6, clean clone (signoff run signoff/roundstep_buck.toml)`.
 
 | Corner | Product | Reference | Ratio |
 |---|---|---|---|
-| tt | 218 mV | 394 mV | 55.2 % |
-| ss_cold | 134 mV | 265 mV | 50.6 % |
-| ff_hot | 345 mV | 456 mV | 75.7 % |
+| tt | 199 mV | 390 mV | 50.9 % |
+| ss_cold | 128 mV | 263 mV | 48.8 % |
+| ff_hot | 314 mV | 448 mV | 70.0 % |
 
 <!-- end of bounce -->
 
