@@ -295,7 +295,8 @@ minutes, over the 45 minutes aimed at. The spec check took 2,751 s; its runs
 are in the README's bench time table (``doc/bench_time.py``). The steady runs
 took 6.0 to 8.4 minutes each, the loop runs 10.5 to 14.8, the load steps 9.9
 to 14.1 and the bounce runs 10.1 to 11.4; the loop runs start late in the
-order of the rows and set the end of the check. Every search settled (every
-window within 0.45 mA as the deck reads it, within 0.5 mA as the
-measurements read it).
+order of the rows and set the end of the check. Every search settled and
+every converter run gave its figures; the windows drifted by at most 0.44 mA
+(the product stage of ``bounce`` at ff_hot) and the loop windows by at most
+0.14 mA.
 

@@ -81,7 +81,7 @@ Windows open 2 us after the restart. The steady window runs from 2 to 7 us and t
 
 Every deck uses ngspice's KLU solver, gear integration and one thread (`bench/solver.spice`). The converter decks limit the time step to 0.5 ns (with 1 ns the mean of LX moved by up to 9 mV from one cycle to the next), and they and `deadtime` set the charge tolerance chgtol to 1e-13 C against ngspice's 1e-14 (`bench/solver_power.spice`). The held trials run at 1e-12 and the loop benches' measured run at 1e-12 with a 1 ns step, because their readings need less: with 1e-12 everywhere, `steady_1v8` at tt read 84.36 % against 84.29 %, but the real trials' current scattered by up to 0.7 mA. `taps` and `commutation`, which judge tap steps to hundredths of a nanosecond, keep ngspice's tolerance, and `bench/taps.sp` in `signoff/timing_core.toml` also sets `rshunt=1e12` for the extraction's tiny couplings (`doc/failure_timing_core_extraction.rst`). The levers and the figures before and after each are in `doc/failure_ci_time.rst`.
 
-The `.ci/run` above took 47 min 16 s of wall time on eight cores and 342 CPU minutes (20,521 s of user time), over the 45 minutes that CI is aimed at. Its spec check took 2,751 s; the longest run was `loop_1v8` at ff_hot, 14.8 minutes, and the loop runs, which start late in the order of the rows, set the end of the check. The table below gives the runs of that spec check; the faults check reran `taps` twelve times (57 s) after it, and the two drawn cells' configurations ran beside it (335 s and 360 s of spec and faults checks for the timing core).
+The `.ci/run` above took 47 min 16 s of wall time on eight cores and 342 CPU minutes (20,521 s of user time), over the 45 minutes that CI is aimed at. Its spec check took 2,751 s; the longest run was `loop_1v8` at tt, 14.8 minutes, and the loop runs, which start late in the order of the rows, set the end of the check. The table below gives the runs of that spec check; the faults check reran `taps` twelve times (57 s) after it, and the two drawn cells' configurations ran beside it (335 s and 360 s of spec and faults checks for the timing core).
 
 <!-- bench time table: written by doc/bench_time.py, do not edit by hand -->
 
