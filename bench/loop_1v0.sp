@@ -27,8 +27,8 @@ vtone5 vsense tone4 sin(0 {tone} 260k)
 * analysis
 * The search runs without the tones, and they start with the measured run at 0.5 mV each,
 * which keeps the output's drift from their start transient under the settling rule. The
-* measured run takes chgtol at 1e-12 and a 1 ns step limit, which cost about half as much as
-* the search's settings (doc/failure_ci_time.rst).
+* measured run takes chgtol at 1e-12 and a 1 ns step limit: on a 7 us window of steady_1v8 at tt
+* each alone took 88 s and 107 s against 129 s (doc/failure_ci_time.rst).
 .include solver_power.spice
 .include saves.spice
 .save v(vsense)
