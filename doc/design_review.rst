@@ -389,3 +389,25 @@ Those still open are listed in ``signoff/pending`` where they hold a row.
      - Moderate
      - Open.
      - ``accuracy_mismatch``.
+
+Findings of the review of the drawn core
+----------------------------------------
+
+A fourth reading, of the drawn core at commit 3dc32a3, raised Y1 to Y7; those not
+listed here are not entered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or state
+     - Covered by
+   * - Y7
+     - Efficiency at 1.8 V, 100 mA falls under 80 % at ss with VIN at 4.2 V
+       and -20 C, a point that the three CI corners do not reach.
+     - Serious
+     - Open.
+     - ``efficiency_vin_high`` in ``signoff/pending``.

@@ -71,7 +71,7 @@ Figures from `.ci/run on commit 6ca3ed6, clean clone (signoff run signoff/rounds
 
 <!-- end of results table -->
 
-That run ended SIGNOFF OPEN for the converter, with `bounce` at ff_hot and `model_agreement` the only rows that fail and `interlock_sense_swap` the only fault not caught, all three listed in `signoff/pending`, and SIGNOFF PASS for the timing core and the predriver. The accuracy_mismatch cell is the mean minus and plus three sigma over 10 samples.
+That run ended SIGNOFF OPEN for the converter, with `bounce` at ff_hot and `model_agreement` the only rows that fail and `interlock_sense_swap` the only fault not caught, all three listed in `signoff/pending`, and SIGNOFF PASS for the timing core and the predriver. Efficiency also fails 80 % at ss with VIN at 4.2 V, a case that the three corners do not reach (`signoff/pending`, `efficiency_vin_high`). The accuracy_mismatch cell is the mean minus and plus three sigma over 10 samples.
 
 ## Bench start and simulation time
 

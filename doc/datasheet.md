@@ -2,7 +2,7 @@
 
 roundstep-buck is a 2 MHz synchronous voltage-mode PWM buck converter, delivered as a hard macro in SKY130. It runs from one Li-ion cell (2.7 to 4.2 V) and delivers 1.0 V or 1.8 V at up to 100 mA to the analog front end and logic of a wearable biosignal chip. The power stage is split into five equal high-side and low-side pairs that switch one delay step (about 1 ns) apart, so that the on-chip ground bounces less than with one large switch.
 
-The predrivers and the timing core are drawn, but every figure in this datasheet comes from simulation of the blocks' schematics with estimated wire loads, so the figures are pre-layout. The timing core is drawn, but its extracted delay steps are 1.26 to 2.10 ns against 0.86 to 1.26 ns on the schematic at ff_hot (README, Layout). The kit's device models have no minority-carrier injection from the body diodes, so the simulated ground bounce is a lower bound.
+The predrivers and the timing core are drawn, but every figure in this datasheet comes from simulation of the blocks' schematics with estimated wire loads, so the figures are pre-layout; with the drawn core, efficiency at VIN 4.2 V falls below 80 % at tt and ss (`signoff/pending`, `extracted_core`). The timing core is drawn, but its extracted delay steps are 1.26 to 2.10 ns against 0.86 to 1.26 ns on the schematic at ff_hot (README, Layout). The kit's device models have no minority-carrier injection from the body diodes, so the simulated ground bounce is a lower bound.
 
 ## Features
 
@@ -77,7 +77,7 @@ Figures from `.ci/run on commit 6ca3ed6, clean clone (signoff run signoff/rounds
 
 <!-- end of characteristics -->
 
-In that run every row has its figure at each corner where it is judged (a dash marks a corner where the specification does not judge the row, or model_agreement, which has no model yet). The binding rows not met are bounce at ff_hot and model_agreement, and `signoff/pending` gives their reasons; the stretch rows bounce_stretch and efficiency_stretch are missed as well.
+In that run every row has its figure at each corner where it is judged (a dash marks a corner where the specification does not judge the row, or model_agreement, which has no model yet). The binding rows not met are bounce at ff_hot, model_agreement and, at a point that the three corners do not reach, efficiency at ss with VIN at 4.2 V; `signoff/pending` gives their reasons (the last under `efficiency_vin_high`); the stretch rows bounce_stretch and efficiency_stretch are missed as well.
 
 ## Ground bounce
 
