@@ -9,7 +9,7 @@ LAYOUTS := predriver timing_core
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-plots sim test check results bench-time datasheet crossings clean
+.PHONY: all netlists layout layout-plots sim test check results bench-time starts datasheet crossings clean
 
 all: netlists layout
 
@@ -65,6 +65,10 @@ results:
 # write the README's bench time table from the run folders of the last signoff run
 bench-time:
 	python3 doc/bench_time.py build/signoff/roundstep_buck/spec --run "signoff run $(CONFIG)"
+
+# write the converter benches' stored starts (bench/starts/) from the logs of the last signoff run
+starts:
+	python3 bench/starts.py build/signoff/roundstep_buck/spec --run "signoff run $(CONFIG)"
 
 # write the datasheet's tables and plots from the last signoff run
 datasheet:

@@ -25,6 +25,8 @@ xdut vin avin vss lx vout ref clk range roundstep_buck
 set window = 16u
 set drift_halves = ( 2u 3u 4u )
 .endc
+* stored start of the search, written by bench/starts.py
+.include starts/loadstep_1v8.spice
 .include settle.spice
 
 * measures

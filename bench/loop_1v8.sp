@@ -32,6 +32,8 @@ vtone5 vsense tone4 sin(0 {tone} 260k)
 .include solver_power.spice
 .include saves.spice
 .save v(vsense)
+* stored start of the search, written by bench/starts.py
+.include starts/loop_1v8.spice
 .include settle.spice
 .control
 alterparam tone = 0.5m

@@ -26,6 +26,16 @@
 * drift rule of the measurement judges the state that the search measured. A search that runs
 * out of trials ends the run before any data is written, so its bench fails.
 *
+* A deck may include a table of stored starts (bench/starts/, written by bench/starts.py from
+* the logs of an earlier run) before this file. Each row holds the supply, temperature,
+* mismatch switch and seed of a run and the start of the trial that run kept: VC, the inductor's
+* valley, the amplifier's first stage, the output capacitor at the edge and the held output.
+* A run that finds its row starts with a real-capacitor trial from it, under the same gap and
+* drift rules as every real trial, so an unchanged circuit keeps its first trial. A stored
+* start that misses the load by store_gap (5 mA) or more, or three real trials from it that are
+* not kept, send the search back to held trials from where it stands, as for a run with no row:
+* a stale table costs trials and never decides a figure.
+*
 * The time step is limited to 0.5 ns. With 1 ns the mean of LX wandered by up to 9 mV from
 * cycle to cycle, and 0.5 ns moved it by under 1 mV from a 0.2 ns run at 1.8 times the speed.
 
@@ -33,12 +43,16 @@
 .param step_last=0 vout_mean=vout0 vc_last=0 gap_last=0 clean_last=0
 .csparam vc_now={vc0} vout_now={vout0} step_now={step_last} clean_before={clean_last}
 .csparam vout_held={vout_mean} vc_before={vc_last} gap_before={gap_last}
+.csparam il_now={il0} d2_now={d2_0} supply_now={vdd} mismatch_now={MC_MM_SWITCH}
 .csparam load_settle={iload_settle} c_out_real={c_out} cycle={period} coil={inductance}
 .csparam r_inductor={r_coil} r_loop={loop_resistance} r_stage={stage_resistance}
 .csparam c_held={held_capacitor}
 
 .control
 set held_trials = 8
+if $?store_gap = 0
+  set store_gap = 5e-3
+end
 if $?real_trials = 0
   set real_trials = 6
 end
@@ -57,7 +71,50 @@ set real = 0
 set settled = 0
 let best_gap = 1
 set real_capacitor = "$&c_out_real"
-alterparam c_out = $&c_held
+set held_from = 0
+set stored = 0
+
+* the run's key, and its stored start if the deck's table holds one
+let seed_now = 0
+if $?seed
+  let seed_now = $seed
+end
+let temp_now = $temp
+echo "settle: key supply $&supply_now temp $&temp_now mismatch $&mismatch_now seed $&seed_now"
+if $?stored_fields
+  let stored_rows = length(stored_starts)/$stored_fields
+  let stored_row = 0
+  let stored_at = -1
+  dowhile stored_row lt stored_rows
+    let at = $stored_fields*stored_row
+    if abs(stored_starts[at] - supply_now) lt 1m and abs(stored_starts[at+1] - temp_now) lt 1m
+      if stored_starts[at+2] = mismatch_now and stored_starts[at+3] = seed_now
+        let stored_at = at
+      end
+    end
+    let stored_row = stored_row + 1
+  end
+  if stored_at ge 0
+    let start_vc = stored_starts[stored_at+4]
+    let start_il = stored_starts[stored_at+5]
+    let start_d2 = stored_starts[stored_at+6]
+    let start_vout = stored_starts[stored_at+7]
+    let start_held = stored_starts[stored_at+8]
+    alterparam vc0 = $&start_vc
+    alterparam il0 = $&start_il
+    alterparam d2_0 = $&start_d2
+    alterparam vout0 = $&start_vout
+    alterparam vout_mean = $&start_held
+    set stored = 1
+    set real = 1
+    echo "settle: stored start, vc $&start_vc V"
+  end
+end
+if $stored = 1
+  alterparam c_out = $real_capacitor
+else
+  alterparam c_out = $&c_held
+end
 reset
 
 dowhile $settled = 0
@@ -73,6 +130,8 @@ dowhile $settled = 0
   if $real = 0
     option chgtol=1e-12
   end
+  let trial_next = $trial + 1
+  echo "settle: trial $&trial_next starts vc0 $&vc_now il0 $&il_now d2_0 $&d2_now vout0 $&vout_now vout_mean $&vout_held"
   if $paused = 1
     stop when time > 3u
     tran 100p $window 0 $max_step
@@ -242,12 +301,12 @@ dowhile $settled = 0
     * go to the real capacitor once a held trial after the first moves VC and the output by
     * under held_tolerance; the first trial starts the amplifier's first stage off its mean
     if $real = 0
-      let agreed = $trial gt 1 and abs(vc_change) lt $held_tolerance and abs(vout_change) lt $held_tolerance
+      let agreed = $trial gt $held_from + 1 and abs(vc_change) lt $held_tolerance and abs(vout_change) lt $held_tolerance
       if agreed
         set real = 1
         alterparam c_out = $real_capacitor
       else
-        if $trial ge $held_trials
+        if $trial ge $held_trials + $held_from
           set settled = 2
         end
       end
@@ -256,6 +315,21 @@ dowhile $settled = 0
       set real = "$&real"
       if $real gt $real_trials
         set settled = 2
+      end
+
+      * leave a stored start that misses the load, or whose real trials are not kept, for held trials
+      if $stored = 1
+        if abs(gap) ge $store_gap or $real gt 3
+          echo "settle: trial $trial leaves the stored start, gap $&gap A"
+          set stored = 0
+          set real = 0
+          set held_from = $trial
+          set settled = 0
+          alterparam c_out = $&c_held
+          alterparam vout0 = $&vout_held
+          alterparam step_last = 1
+          alterparam clean_last = 0
+        end
       end
     end
     if $settled = 0
@@ -268,6 +342,7 @@ let vc_residual = 1e3*abs(vc_change)
 let gap_residual = 1e3*gap
 let best_residual = 1e3*best_gap
 echo "settle_trials = $trial"
+echo "settle_stored = $stored"
 echo "settle_vc_mv = $&vc_residual"
 echo "settle_gap_ma = $&gap_residual"
 if $settled = 2

@@ -22,6 +22,8 @@ xdut vin avin vss lx vout ref clk range roundstep_buck
 set window = 7u
 set drift_edges = ( 2.0005u 6.5005u )
 .endc
+* stored start of the search, written by bench/starts.py
+.include starts/steady_1v8.spice
 .include settle.spice
 
 * measures

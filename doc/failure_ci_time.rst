@@ -300,3 +300,33 @@ every converter run gave its figures; the windows drifted by at most 0.44 mA
 (the product stage of ``bounce`` at ff_hot) and the loop windows by at most
 0.14 mA.
 
+
+Fifth run: the same sources past 2 hours, and stored starts
+-----------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit c27fd0d, whose sources differ from
+commit 6ca3ed6 in documents and comments alone, passed on this machine but
+took 2 h 18 min of wall time and 951 CPU minutes (57,036 s of user time), and
+the CI of that commit ran past its 2 hours and failed. Its spec check took
+7,966 s: the same runs, with the same figures as on commit 6ca3ed6, took 2.8
+times the CPU time in all (``steady_1v8`` at tt 1,021 s against 6.0 to 8.4
+minutes for a steady run in the bench time table of commit 6ca3ed6;
+``loop_1v0`` at ff_hot 2,671 s, the longest). The machine's rate moves by that
+much from one run to another (the second step above saw the same), so CI has
+to fit its 2 hours at the slow rate.
+
+Where the time went: the settling search. In that run the 34 searches (16
+steady runs, 6 load steps, 6 loop runs and the 6 stages of ``bounce``) took
+5 to 8 trials of 3 us each, 18 to 24 us of simulated time a run against a
+window of 5 to 16 us after the kept trial (52 us for the loop runs), so the
+searches held more than half of the converter benches' time.
+
+Fix: each converter deck includes a table of stored starts
+(``bench/starts/``, written by ``bench/starts.py``). A row holds the key of a
+run (supply, temperature, mismatch switch, seed) and the start of the trial
+that its search kept. A run that finds its row begins with a real-capacitor
+trial from that start, judged by the same gap and drift rules. A start that
+misses the load by 5 mA or more, or three real trials from it that are not
+kept, return the search to its held trials, so a stale table costs trials and
+never a figure.
+

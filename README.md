@@ -75,7 +75,9 @@ That run ended SIGNOFF OPEN for the converter, with `bounce` at ff_hot and `mode
 
 ## Bench start and simulation time
 
-Every converter bench finds its own steady state before its window, with `bench/settle.spice`. Each trial starts from an operating point solved at a CLK edge, with the output capacitor, VC, the amplifier's first stage, the ramp, the latches and the inductor's valley current held, and runs six cycles, of which the last two are read. Held trials make the output capacitor 1 F, move VC until the inductor current settles on the load, and set the output from the amplifier's settled FB; they end once VC and the output move by under 1 mV. Trials with the real capacitor then move VC by a secant on the inductor's mean current, and the first whose mean over its last two cycles meets the load within 0.4 mA, and whose window then drifts by under 0.45 mA where its measurement reads the drift, is kept. The window opens from that trial unchanged: the steady, load-step and bounce decks pause every real trial after six cycles and run a kept one on into the window, and the loop decks rerun it with their tones on. A search fails its run after eight held and six real trials. Each run prints `settle_trials`, `settle_vc_mv` and `settle_gap_ma`, and its measurement prints the drift through the output capacitor over the window, which must stay within 0.5 mA. `bounce` simulates the product and then the reference as two circuits, each with its own search (`bench/bounce.sh`), and holds each stage to the drift rule and the two to the same mean inductor current within 5 mA (`doc/failure_settling_search.rst`, `doc/failure_bounce_time.rst`).
+Every converter bench finds its own steady state before its window, with `bench/settle.spice`. Each trial starts from an operating point solved at a CLK edge, with the output capacitor, VC, the amplifier's first stage, the ramp, the latches and the inductor's valley current held, and runs six cycles, of which the last two are read. Held trials make the output capacitor 1 F, move VC until the inductor current settles on the load, and set the output from the amplifier's settled FB; they end once VC and the output move by under 1 mV. Trials with the real capacitor then move VC by a secant on the inductor's mean current, and the first whose mean over its last two cycles meets the load within 0.4 mA, and whose window then drifts by under 0.45 mA where its measurement reads the drift, is kept. The window opens from that trial unchanged: the steady, load-step and bounce decks pause every real trial after six cycles and run a kept one on into the window, and the loop decks rerun it with their tones on. A search fails its run after eight held and six real trials, besides at most three real trials from a stored start (below). Each run prints `settle_trials`, `settle_vc_mv` and `settle_gap_ma`, and its measurement prints the drift through the output capacitor over the window, which must stay within 0.5 mA. `bounce` simulates the product and then the reference as two circuits, each with its own search (`bench/bounce.sh`), and holds each stage to the drift rule and the two to the same mean inductor current within 5 mA (`doc/failure_settling_search.rst`, `doc/failure_bounce_time.rst`).
+
+Each converter deck also includes a table of stored starts (`bench/starts/`, one file a deck and stage), written by `bench/starts.py` from the logs of a run (`make starts` after `signoff run`). A row gives, for one run's supply, temperature, mismatch switch and seed, the start of the trial that its search kept: VC, the inductor's valley, the amplifier's first stage, the output capacitor at the edge and the held output. A run that finds its row begins with a real-capacitor trial from there, under the same 0.4 mA gap and window drift rules, so with an unchanged circuit it keeps its first trial and gives the figures of the run that wrote the row. A stored start that misses the load by 5 mA or more, or three real trials from it that are not kept, send the search back to held trials as for a run with no row, so a stale table costs trials, never a figure; after a change to a circuit, `make starts` on the next whole run brings the time back. Each run prints `settle_stored` (1 where the kept trial came from its stored start).
 
 Windows open 2 us after the restart. The steady window runs from 2 to 7 us and the bounce window from 2 to 5 us, the load step comes at 4 us of a 16 us run, and the loop window is the 50 us (100 periods) from 2 us, with tones at 20, 60, 100, 180 and 260 kHz (`doc/failure_loop_tones.rst`).
 
