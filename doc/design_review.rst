@@ -324,11 +324,14 @@ Those still open are listed in ``signoff/pending`` where they hold a row.
      - Serious
      - KLU in every deck; held trials at chgtol 1e-12; the kept real trial
        runs on into the window; ``bounce`` as two circuits; ``deadtime`` in
-       one pass; the loop's measured run at chgtol 1e-12 and a 1 ns step
-       (``failure_ci_time.rst``).
+       one pass; the loop's measured run at chgtol 1e-12 and a 1 ns step;
+       each converter run starts from the stored start of its kept trial
+       (``bench/starts/``) (``failure_ci_time.rst``).
      - The bench time table and the CI wall time in the README: 47 min 16 s
-       and 342 CPU minutes in the ``.ci/run`` on commit 6ca3ed6, so open
-       against the 45 minutes.
+       and 342 CPU minutes in the ``.ci/run`` on commit 6ca3ed6; 83 min and
+       593 CPU minutes with stored starts in the ``.ci/run`` on commit
+       ee1a67a, on a machine that ran the same ``deadtime`` 3.4 to 3.7 times
+       slower. Open against the 45 minutes.
    * - X2
      - The reference takes the common turn-off step one cell before tap 0,
        which raised its own bounce by 7 to 9 %.

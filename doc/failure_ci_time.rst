@@ -330,3 +330,37 @@ misses the load by 5 mA or more, or three real trials from it that are not
 kept, return the search to its held trials, so a stale table costs trials and
 never a figure.
 
+The tables were written from the searches of ``signoff sim`` on the sources
+of commit c27fd0d, each stopped at the trial that met the gap rule, with the
+kept trial's start printed. Two of those trials had failed the drift rule in
+the ``.ci/run`` on commit c27fd0d (``steady_1v8`` at ff_hot, -0.596 mA, and
+``loadstep_1v0`` at ss_cold, 0.500 mA), so these two rows come from whole
+runs from the stored start, which left that trial and kept the next one.
+Checked with ``signoff sim`` one run at a time: ``steady_1v8`` at tt kept its
+first trial and read 84.279 %, 0.0292 % and a drift of -0.173 mA, as in the
+run on commit c27fd0d; at ff_hot it kept its second trial, 82.101 % against
+82.104 %; ``loadstep_1v0`` at ss_cold kept its second, 8.428 mV as before; and
+``steady_1v8`` with tt devices at 2.7 V and -20 C found the row of ss_cold,
+missed the load by 181 mA, went back to held trials and settled in nine
+trials, the path of a stale table.
+
+Sixth run
+---------
+
+``.ci/run`` on a clean clone of commit ee1a67a, with an empty HOME and nothing
+else on the machine, passed: SIGNOFF OPEN for the converter (bounce at ff_hot,
+model_agreement and the listed fault miss), SIGNOFF PASS for the timing core
+and the predriver, 172 tests passed. It took 83 min 0 s of wall time and 593
+CPU minutes (35,588 s of user time); the spec check took 4,727 s. All 34
+searches kept the first trial of their stored start, and every figure of the
+README's results table is that of the run on commit 6ca3ed6 but accuracy_1v8
+at ff_hot (0.04535 % against 0.04496 %). The machine ran slower than in the
+run on commit c27fd0d: ``deadtime``, which has no search, took 8.8 to 11.4
+minutes a run against 6.4 to 8.3. ``deadtime`` (27 %) and the loop runs (29 %,
+26 to 30 minutes each, 52 us of window) now take the largest shares.
+
+Not met: the 45 minutes and about 240 CPU minutes that CI is aimed at, at the
+rate of this machine in this run. At the rate of the run on commit 6ca3ed6,
+where ``deadtime`` ran 3.4 to 3.7 times as fast, the same runs would take
+about 170 CPU minutes: an estimate from the rates of ``deadtime``, not a run.
+

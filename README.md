@@ -39,14 +39,14 @@ The predrivers and the timing core are drawn, and each is judged alone by its ow
 
 <!-- results table: written by doc/results.py, do not edit by hand -->
 
-Figures from `.ci/run on commit 6ca3ed6, clean clone (signoff run signoff/roundstep_buck.toml)`; a dash means that the run gave no figure there, and `signoff/pending` gives the reason for every row that is not met.
+Figures from `.ci/run on commit ee1a67a, clean clone (signoff run signoff/roundstep_buck.toml)`; a dash means that the run gave no figure there, and `signoff/pending` gives the reason for every row that is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
 | regulates_typical | at least -3 %, at most 3 % | 0.02921 % | – | – | schematic |
 | staggers_1v8 | at most 0 cycles | 0 cycles | 0 cycles | 0 cycles | schematic |
 | staggers_1v0 | at most 0 cycles | 0 cycles | 0 cycles | 0 cycles | schematic |
-| accuracy_1v8 | at least -3 %, at most 3 % | 0.02921 % | 0.01247 % | 0.04496 % | schematic |
+| accuracy_1v8 | at least -3 %, at most 3 % | 0.02921 % | 0.01247 % | 0.04535 % | schematic |
 | accuracy_1v0 | at least -3 %, at most 3 % | 0.06252 % | 0.06048 % | 0.08633 % | schematic |
 | accuracy_mismatch | at least -3 %, at most 3 % | -2.598 to 2.196 % (2 runs) | – | – | schematic |
 | bounce | at most 60 % | 50.9 % | 48.85 % | 70.04 % | schematic |
@@ -83,27 +83,27 @@ Windows open 2 us after the restart. The steady window runs from 2 to 7 us and t
 
 Every deck uses ngspice's KLU solver, gear integration and one thread (`bench/solver.spice`). The converter decks limit the time step to 0.5 ns (with 1 ns the mean of LX moved by up to 9 mV from one cycle to the next), and they and `deadtime` set the charge tolerance chgtol to 1e-13 C against ngspice's 1e-14 (`bench/solver_power.spice`). The held trials run at 1e-12 and the loop benches' measured run at 1e-12 with a 1 ns step, because their readings need less: with 1e-12 everywhere, `steady_1v8` at tt read 84.36 % against 84.29 %, but the real trials' current scattered by up to 0.7 mA. `taps` and `commutation`, which judge tap steps to hundredths of a nanosecond, keep ngspice's tolerance, and `bench/taps.sp` in `signoff/timing_core.toml` also sets `rshunt=1e12` for the extraction's tiny couplings (`doc/failure_timing_core_extraction.rst`). The levers and the figures before and after each are in `doc/failure_ci_time.rst`.
 
-The `.ci/run` above took 47 min 16 s of wall time on eight cores and 342 CPU minutes (20,521 s of user time), over the 45 minutes that CI is aimed at. Its spec check took 2,751 s; the longest run was `loop_1v8` at tt, 14.8 minutes, and the loop runs, which start late in the order of the rows, set the end of the check. The table below gives the runs of that spec check; the faults check reran `taps` twelve times (57 s) after it, and the two drawn cells' configurations ran beside it (335 s and 360 s of spec and faults checks for the timing core).
+The `.ci/run` above took 83 min 0 s of wall time on eight cores and 593 CPU minutes (35,588 s of user time), against the 45 minutes and about 240 CPU minutes that CI is aimed at. Every converter run kept the first trial of its stored start (`settle_trials = 1`), and every figure of the results table but one equals that of the `.ci/run` on commit 6ca3ed6, which searched from the estimates: accuracy_1v8 at ff_hot reads 0.04535 % against 0.04496 %, because there the trial that the search kept first failed the drift rule and the stored start is the trial kept after it on another path (`doc/failure_ci_time.rst`). The machine's rate moves a great deal between runs: `deadtime`, which has no search and did not change, took 8.8 to 11.4 minutes a run here against 6.4 to 8.3 in the `.ci/run` on commit c27fd0d, whose runs are those of commit 6ca3ed6 (951 CPU minutes and 2 h 18 min on this machine; its CI ran past its 2 hours), and 2.4 to 3.4 on commit 6ca3ed6. Against the run on commit c27fd0d the spec check took 4,727 s instead of 7,966 s and the whole run 38 % less CPU time, while `deadtime` ran about 1.35 times slower. The longest run was `loop_1v8` at tt, 30.3 minutes; the loop runs, which start late in the order of the rows, set the end of the check, and `deadtime` now takes the largest share. The table below gives the runs of that spec check; the faults check reran `taps` twelve times (181 s) after it, and the two drawn cells' configurations ran beside it (946 s and 893 s of spec and faults checks for the timing core).
 
 <!-- bench time table: written by doc/bench_time.py, do not edit by hand -->
 
-Runs of the spec check of `.ci/run on commit 6ca3ed6, clean clone (signoff run signoff/roundstep_buck.toml)`, eight at a time on eight cores. A run's time is from its start to its last written file; each run is one ngspice thread, so it is about its CPU time.
+Runs of the spec check of `.ci/run on commit ee1a67a, clean clone (signoff run signoff/roundstep_buck.toml)`, eight at a time on eight cores. A run's time is from its start to its last written file; each run is one ngspice thread, so it is about its CPU time.
 
 | Bench | Runs | Minutes a run | Share of the whole |
 |---|---|---|---|
-| steady_1v8 | 13 | 6.0 to 8.4 | 27 % |
-| deadtime | 16 | 2.4 to 3.4 | 14 % |
-| loop_1v8 | 3 | 11.5 to 14.8 | 12 % |
-| loadstep_1v0 | 3 | 9.9 to 14.1 | 10 % |
-| loop_1v0 | 3 | 10.5 to 11.7 | 10 % |
-| bounce | 3 | 10.1 to 11.4 | 9 % |
-| loadstep_1v8 | 3 | 10.1 to 11.5 | 9 % |
-| steady_1v0 | 3 | 5.5 to 7.6 | 6 % |
-| commutation | 3 | 1.3 to 1.4 | 1 % |
-| taps | 6 | 0.6 to 0.7 | 1 % |
+| deadtime | 16 | 8.8 to 11.4 | 27 % |
+| steady_1v8 | 13 | 6.9 to 7.6 | 16 % |
+| loop_1v8 | 3 | 27.8 to 30.3 | 15 % |
+| loop_1v0 | 3 | 26.1 to 29.0 | 14 % |
+| loadstep_1v0 | 3 | 14.6 to 16.2 | 8 % |
+| loadstep_1v8 | 3 | 14.8 to 15.3 | 8 % |
+| bounce | 3 | 8.4 to 8.7 | 4 % |
+| steady_1v0 | 3 | 7.1 to 7.3 | 4 % |
+| taps | 6 | 1.5 to 2.3 | 2 % |
+| commutation | 3 | 3.3 to 3.3 | 2 % |
 | ea_loop | 3 | 0.0 to 0.0 | 0 % |
 | startup | 3 | 0.0 to 0.0 | 0 % |
-| all | 62 | 339 in all | 100 % |
+| all | 62 | 584 in all | 100 % |
 
 <!-- end of bench time table -->
 
@@ -134,7 +134,7 @@ Test the measurement code with
 
     python3 -m pytest -q tests
 
-and run everything that CI runs with `make check` (or `.ci/run`). After a run, `make results` writes the results table from its figures, `make bench-time` the bench time table from its run folders, and `make datasheet` writes the tables and plots of `doc/datasheet.md`. `make crossings` runs each block's shortest bench at the crossing corners outside CI, about 76 minutes on two threads, and writes `doc/crossings.md`.
+and run everything that CI runs with `make check` (or `.ci/run`). After a run, `make results` writes the results table from its figures, `make bench-time` the bench time table from its run folders, `make starts` the converter benches' stored starts (`bench/starts/`) from its logs, and `make datasheet` writes the tables and plots of `doc/datasheet.md`. `make crossings` runs each block's shortest bench at the crossing corners outside CI, about 76 minutes on two threads, and writes `doc/crossings.md`.
 
 ## Files
 
@@ -143,7 +143,7 @@ and run everything that CI runs with `make check` (or `.ci/run`). After a run, `
 | `xschem/` | one schematic and symbol for each leaf cell, with sizing reasons beside the devices |
 | `netlist/` | the hand-written top level `roundstep_buck.spice` |
 | `layout/` | the Magic Tcl scripts that draw the timing core, its tap cell and the predriver |
-| `bench/` | ngspice decks, one for each bench (`bounce` is a command that runs its two stages as two decks), and the shared board, start-up and search files |
+| `bench/` | ngspice decks, one for each bench (`bounce` is a command that runs its two stages as two decks), the shared board, start-up and search files, and the stored starts of the search with `starts.py`, which writes them |
 | `measure/` | Python measurements run after the decks (dead time, stagger, bounce, efficiency, load step, loop gain) |
 | `tests/` | pytest tests of the measurements, their inputs in `tests/cases/`, and in `tests/faults/` the planted faults that `signoff run` applies to a copy |
 | `signoff/` | the sign-off configurations (the converter, and each drawn cell alone), the copy of the specification's limits and `pending` |
